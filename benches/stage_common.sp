@@ -1,0 +1,131 @@
+* enkstage stage testbench body
+
+.include "$ROOT/build/seq/seq.cdl"
+.include "$ROOT/spice/subadc.spice"
+.include "$ROOT/spice/mdac_coarse.spice"
+.include "$ROOT/spice/mdac_fine.spice"
+.include "$ROOT/spice/stage_core.spice"
+.include "$ROOT/spice/enkstage.spice"
+
+* timing: reset released half a period before the first conversion
+.param tck = {1 / fclk4}
+.param tconv = {4 * tck}
+.param tclock = 25n
+.param trelease = {tclock + 1.5 * tck}
+.param tfirst = {tclock + 2 * tck}
+.param tchange = {1.5 * tck}
+.param tstop = {tfirst + 18 * tconv + 1.2 * tck}
+
+* supplies ramped from zero
+vdda vdda 0 pwl(0 0 20n {vdd})
+vddd vddd 0 pwl(0 0 20n {vdd})
+vbench vbench 0 {vdd}
+
+* clock and reset through kit buffers on the bench supply
+vclock clock_source 0 pulse(0 {vdd} {tclock} 100p 100p {tck / 2 - 100p} {tck})
+xclock clock_source 0 0 vbench vbench clk4 sky130_fd_sc_hd__clkbuf_4
+vreset reset_source 0 pwl(0 0 {trelease} 0 {trelease + 200p} {vdd})
+xreset reset_source 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+
+* references and bias
+vrefp_source vrefp_source 0 1.3
+rrefp vrefp_source vrefp 10
+crefp vrefp 0 200p
+vrefn_source vrefn_source 0 0.5
+rrefn vrefn_source vrefn 10
+crefn vrefn 0 200p
+vcm_source vcm_source 0 0.9
+rcm vcm_source vcm 10
+ccm vcm 0 200p
+ibias vbench ibias 10u
+
+* 16 levels over +-0.8 V, none on a threshold, after two warm-up levels
+.param l0 = 0.03
+.param l1 = -0.45
+.param l2 = 0.78
+.param l3 = -0.78
+.param l4 = 0.052
+.param l5 = -0.052
+.param l6 = 0.468
+.param l7 = -0.468
+.param l8 = 0.26
+.param l9 = -0.26
+.param l10 = 0.676
+.param l11 = -0.676
+.param l12 = 0.156
+.param l13 = -0.156
+.param l14 = 0.572
+.param l15 = -0.572
+.param l16 = 0.364
+.param l17 = -0.364
+.param tr = 1n
+.param t1 = {tfirst + 0 * tconv + tchange}
+.param t2 = {tfirst + 1 * tconv + tchange}
+.param t3 = {tfirst + 2 * tconv + tchange}
+.param t4 = {tfirst + 3 * tconv + tchange}
+.param t5 = {tfirst + 4 * tconv + tchange}
+.param t6 = {tfirst + 5 * tconv + tchange}
+.param t7 = {tfirst + 6 * tconv + tchange}
+.param t8 = {tfirst + 7 * tconv + tchange}
+.param t9 = {tfirst + 8 * tconv + tchange}
+.param t10 = {tfirst + 9 * tconv + tchange}
+.param t11 = {tfirst + 10 * tconv + tchange}
+.param t12 = {tfirst + 11 * tconv + tchange}
+.param t13 = {tfirst + 12 * tconv + tchange}
+.param t14 = {tfirst + 13 * tconv + tchange}
+.param t15 = {tfirst + 14 * tconv + tchange}
+.param t16 = {tfirst + 15 * tconv + tchange}
+.param t17 = {tfirst + 16 * tconv + tchange}
+vinput input_diff 0 pwl(0 {l0} {t1} {l0} {t1 + tr} {l1} {t2} {l1} {t2 + tr} {l2} {t3} {l2} {t3 + tr} {l3}
++ {t4} {l3} {t4 + tr} {l4} {t5} {l4} {t5 + tr} {l5} {t6} {l5} {t6 + tr} {l6} {t7} {l6} {t7 + tr} {l7}
++ {t8} {l7} {t8 + tr} {l8} {t9} {l8} {t9 + tr} {l9} {t10} {l9} {t10 + tr} {l10} {t11} {l10} {t11 + tr} {l11}
++ {t12} {l11} {t12 + tr} {l12} {t13} {l12} {t13 + tr} {l13} {t14} {l13} {t14 + tr} {l14} {t15} {l14} {t15 + tr} {l15}
++ {t16} {l15} {t16 + tr} {l16} {t17} {l16} {t17 + tr} {l17})
+
+* Split the level around vcm; the 50 ohm resistors are the source impedance
+einput_p vinp_source vcm_source input_diff 0 0.5
+einput_n vinn_source vcm_source input_diff 0 -0.5
+rsource_p vinp_source vinp 50
+rsource_n vinn_source vinn 50
+
+* device under test
+xdut vinp vinn vcp vcn vfp vfn phi2ae phi2be d_hi d_lo clk4 rst_n vrefp vrefn vcm ibias
++ vdda vddd 0 enkstage
+
+* next stage: vc onto 0.5 pF, 0.25 pF and two comparators, vf onto 0.5 pF
+xnext_vc_p vcp vchp phi2ae vbench 0 boot_switch
+xnext_vc_n vcn vchn phi2ae vbench 0 boot_switch
+xnext_vf_p vfp vfhp phi2be vbench 0 boot_switch
+xnext_vf_n vfn vfhn phi2be vbench 0 boot_switch
+xcap_vc_p1 vchp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcap_vc_p2 vchp 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcap_vc_p3 vchp 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcap_vc_n1 vchn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcap_vc_n2 vchn 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcap_vc_n3 vchn 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcap_vf_p vfhp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcap_vf_n vfhn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+.option reltol=1e-4 method=gear
+.tran 20p {tstop} 0 100p
+.save v(vinp_source) v(vinn_source) v(vchp) v(vchn) v(vfhp) v(vfhn) v(d_hi) v(d_lo)
++ v(xdut.phi1) v(xdut.phi1e) v(xdut.phi2a) v(xdut.phi2ae_seq) v(xdut.phi2b) v(xdut.phi2be_seq)
++ v(vdda) v(vddd) i(vdda) i(vddd)
+
+.control
+set num_threads=1
+run
+let vinp = v(vinp_source)
+let vinn = v(vinn_source)
+let phi1 = v(xdut.phi1)
+let phi1e = v(xdut.phi1e)
+let phi2a = v(xdut.phi2a)
+let phi2ae = v(xdut.phi2ae_seq)
+let phi2b = v(xdut.phi2b)
+let phi2be = v(xdut.phi2be_seq)
+let i_vdda = i(vdda)
+let i_vddd = i(vddd)
+set wr_singlescale
+set wr_vecnames
+wrdata stage.dat vinp vinn v(vchp) v(vchn) v(vfhp) v(vfhn) v(d_hi) v(d_lo) phi1 phi1e phi2a phi2ae phi2b phi2be v(vdda) v(vddd) i_vdda i_vddd
+.endc
