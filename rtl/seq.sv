@@ -44,35 +44,44 @@ module seq (
     assign coarse_window = period[1] | late1;
     assign fine_window   = late2 | period[3];
 
-    // Gap chains, one kit delay cell per gap
-    logic [3:1] sample_delayed, coarse_delayed, fine_delayed;
+    // Two kit delay cells behind each window
+    logic [2:1] sample_delayed, coarse_delayed, fine_delayed;
 
     gap_chain sample_chain (.window(sample_window), .delayed(sample_delayed));
     gap_chain coarse_chain (.window(coarse_window), .delayed(coarse_delayed));
     gap_chain fine_chain   (.window(fine_window),   .delayed(fine_delayed));
 
-    // Phases: the early copy falls one gap before its phase
-    assign phi1e  = sample_window & sample_delayed[2];
-    assign phi1   = sample_delayed[1] & sample_delayed[2];
-    assign phi2ae = coarse_window & coarse_delayed[2];
-    assign phi2a  = coarse_delayed[1] & coarse_delayed[2];
-    assign phi2be = fine_window & fine_delayed[2];
-    assign phi2b  = fine_delayed[1] & fine_delayed[2];
+    // Phases: the early copy falls one gap before its phase, and a phase
+    // rises one gap after the previous phase fell
+    assign phi1e  = sample_window     & ~fine_delayed[2];
+    assign phi1   = sample_delayed[1] & ~fine_delayed[2];
+    assign phi2ae = coarse_window     & ~sample_delayed[2];
+    assign phi2a  = coarse_delayed[1] & ~sample_delayed[2];
+    assign phi2be = fine_window       & ~coarse_delayed[2];
+    assign phi2b  = fine_delayed[1]   & ~coarse_delayed[2];
 
-    // Opamp enables: bias switches first, clamps released one gap later
-    assign en_c  = coarse_delayed[2];
-    assign run_c = coarse_delayed[1] & coarse_delayed[3];
-    assign en_f  = fine_delayed[2];
-    assign run_f = fine_delayed[1] & fine_delayed[3];
+    // Opamp enables: clamps released one gap after the bias switches close,
+    // and the bias switches open one gap after the clamps return
+    logic coarse_phase_delayed, fine_phase_delayed;
 
-    // Strobe holds the decision until phi2b has opened
-    assign strobe = coarse_delayed[2] | fine_window | fine_delayed[2];
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__dlygate4sd3_1 coarse_enable_gap (.A(phi2a), .X(coarse_phase_delayed));
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__dlygate4sd3_1 fine_enable_gap (.A(phi2b), .X(fine_phase_delayed));
+
+    assign en_c  = phi2a | coarse_phase_delayed;
+    assign run_c = phi2a & coarse_phase_delayed;
+    assign en_f  = phi2b | fine_phase_delayed;
+    assign run_f = phi2b & fine_phase_delayed;
+
+    // Strobe: one gap after phi1 falls, held until the next phi1
+    assign strobe = ~sample_delayed[2];
 
 endmodule
 
 module gap_chain (
     input  logic       window,
-    output logic [3:1] delayed
+    output logic [2:1] delayed
 );
 
     // Keep these cells through synthesis and the flow, because they set every gap
@@ -80,7 +89,5 @@ module gap_chain (
     sky130_fd_sc_hd__dlygate4sd3_1 stage1 (.A(window),     .X(delayed[1]));
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__dlygate4sd3_1 stage2 (.A(delayed[1]), .X(delayed[2]));
-    (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__dlygate4sd3_1 stage3 (.A(delayed[2]), .X(delayed[3]));
 
 endmodule
