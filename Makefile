@@ -47,6 +47,7 @@ $(BUILD)/seq/seq.cdl: $(BUILD)/seq/seq.v scripts/cdl.tcl
 # Whole stage at typical, figures per level
 typ: build
 	signoff sim $(CONFIG) stage --corner tt
+	@cat $(BUILD)/signoff/enkstage.sim.stage/spec/stage/tt/post.log
 
 # Switch on-resistance over the signal range at ss_cold
 switches: build

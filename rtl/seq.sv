@@ -64,10 +64,8 @@ module seq (
     // and the bias switches open one gap after the clamps return
     logic coarse_phase_delayed, fine_phase_delayed;
 
-    (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__dlygate4sd3_1 coarse_enable_gap (.A(phi2a), .X(coarse_phase_delayed));
-    (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__dlygate4sd3_1 fine_enable_gap (.A(phi2b), .X(fine_phase_delayed));
+    gap_delay coarse_enable_gap (.A(phi2a), .X(coarse_phase_delayed));
+    gap_delay fine_enable_gap   (.A(phi2b), .X(fine_phase_delayed));
 
     assign en_c  = phi2a | coarse_phase_delayed;
     assign run_c = phi2a & coarse_phase_delayed;
@@ -84,10 +82,24 @@ module gap_chain (
     output logic [2:1] delayed
 );
 
+    gap_delay stage1 (.A(window),     .X(delayed[1]));
+    gap_delay stage2 (.A(delayed[1]), .X(delayed[2]));
+
+endmodule
+
+// One gap: 0.33 ns at ff_cold, 0.57 ns at ss_cold in ngspice. dlygate4sd3_1
+// alone came out at 0.27 ns at ff_cold, under the 0.3 ns floor.
+module gap_delay (
+    input  logic A,
+    output logic X
+);
+
+    logic middle;
+
     // Keep these cells through synthesis and the flow, because they set every gap
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__dlygate4sd3_1 stage1 (.A(window),     .X(delayed[1]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 coarse_step (.A(A), .X(middle));
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__dlygate4sd3_1 stage2 (.A(delayed[1]), .X(delayed[2]));
+    sky130_fd_sc_hd__clkdlybuf4s15_1 fine_step (.A(middle), .X(X));
 
 endmodule

@@ -1,0 +1,59 @@
+# Design failures
+
+Each entry is a failure met while the design was built, with its cause and the fix that the design now carries.
+
+## Sequencer gaps shorter than one delay cell
+
+The first sequencer made each phase from its window ANDed with copies delayed by one and two kit delay cells. The gap between one phase falling and the next rising then came out as two rising delays less one falling delay, 0.33 to 0.36 ns at typical in a transistor run of the synthesised netlist, which would fall under 0.3 ns at ff_cold. Each phase now rises when the previous window, delayed by two cells, has fallen, so every gap is one cell's falling delay (0.36 to 0.43 ns at typical).
+
+## Kit delay cell faster at ss than at tt
+
+The gap cell was first sky130_fd_sc_hd__dlygate4sd3_1, whose Liberty gives 0.35 ns at ff_cold and 0.94 ns at ss_cold. In ngspice with the kit's continuous models its falling delay came out at 0.38 ns at tt, 0.30 ns at ss_cold and 0.28 ns at ff_cold, so the gaps would have fallen under 0.3 ns at ff_cold. Each gap is now clkdlybuf4s50_1 followed by clkdlybuf4s15_1, which gave 0.42 ns at tt, 0.57 ns at ss_cold and 0.33 ns at ff_cold in the same runs.
+
+## Boot switch: bottom plate of the boost capacitor driven below ground
+
+At turn-on the boost capacitor dumped charge into the gate while its bottom plate floated, which drove that node and the pass gate to -0.43 V and put 2.3 V across one device at ff_cold. The bottom plate is now held low until a gate sense (a NAND of `on` and the low side of the gate) sees the gate rising.
+
+## Boot switch: cascode and boost devices over 1.89 V at turn-off
+
+The gate-discharge cascode saw 2.13 V because its low side was pulled down while the gate was still boosted, and the boost pair saw 2.05 to 2.27 V because the gate did not follow the boost capacitor down. The low side is now lifted to vdd while the switch is on, the discharge driver is slower so the gate falls first, and the boost reset is gradual. Logic-level nodes still overshoot 1.89 V by up to 0.17 V at ff on fast edges, which `make stress` will report.
+
+## Comparator reference switches too slow
+
+The comparator's reference transmission gates were first 0.5/1 um, 4.6 kohm at 0.5 V and 10 kohm at 1.3 V at ss_cold, so the threshold step had not settled at the strobe. This also hid a 5 % loss of the sampled input through the boot switch's feedthrough onto the top plate. The gates are now 2/4 um, and a trim unit sets the 1/8 step with that feedthrough included.
+
+## Comparator undecided near its threshold at ss_cold
+
+With the decision read 3 ns after the strobe, some bisection steps near the threshold were still undecided at ss_cold. The threshold bench now reads 5 ns after the strobe.
+
+## Coarse opamp: CMFB tail starved
+
+The L = 0.15 PMOS mirrors lost about a third of their current at 0.3 V across them, so the internal common-mode loop could not pull the second stage down and both outputs collapsed to ground at the operating point. The tail ratio is now 4:1 with a wider lvt sense pair.
+
+## Coarse opamp: low gain and large output common-mode error
+
+With the common-source stage at L = 0.15, A0 was 36 dB and the output common mode was off by up to 0.4 V. That stage and its reference moved to L = 0.2, the parallel input pair to lvt at L = 0.35, and the tail split was rebalanced.
+
+## Coarse MDAC: output common mode drifting with the signal
+
+The first output CMFB sensed with differential pairs, which steer fully at ±0.4 V per side and lose all gain, so the output common mode moved 0.36 V down. It now senses with two poly resistors.
+
+## Coarse MDAC: 4 to 8 % gain error
+
+About 10 to 12 fF of gate-drain overlap of the parallel input pair sat across C2C. Two cross-coupled 10 fF MIM capacitors now neutralise it. At 12 fF the loop was over-neutralised into local positive feedback.
+
+## Stability benches open at a DC operating point
+
+A boot switch holds no boost at a DC operating point, so C2 and the loads were open in the AC analysis and the loop gain read wrong. The stability benches model each closed boot switch by its pass device with the gate at the boosted level.
+
+## Fine opamp: bias nodes kicked at turn-on
+
+The tail switch sat under the reference device's source, so its 0.6 V step pulled the tail bias from 0.70 to 0.49 V with about 20 ns of recovery. The bias switches moved to the drain side and the bias nodes got MOS decoupling.
+
+## Fine opamp: CMFB ratio and headroom
+
+The CMFB mirror was first ×10 where ×20 was needed, and channel-length modulation then left the CMFB pairs at 64/36 at balance, so they saturated under ±0.15 V of swing and the output common mode dropped 60 to 80 mV. Half the load now comes from a cascoded replica and half from the CMFB.
+
+## Fine MDAC: common-mode charge pumped into vcmi_f
+
+With CS's bottom plate on vrefn in phi1 and phi2b and on the crossed vc in phi2a, each conversion pushed about 0.8 pC of common-mode charge into vcmi_f through CS's top-plate switch, 16 uA at 20 MS/s. In the first whole-stage run (gain bench, tt) vcmi_f rose from 1.2 V to 1.42 V and the fine summing nodes sat near 1.40 V in phi2b, far outside the opamp's input range, and the residue missed by 60 mV. CS is being split into halves on vrefp and vrefn, whose average is vc's common mode, and vcmi_f now comes from a buffer.
