@@ -8,7 +8,8 @@ vrefp vrefp 0 1.3
 vrefn vrefn 0 0.5
 vcm vcm_source 0 dc 0.9 ac 0
 rcm vcm_source vcm 10
-vcmi vcmi_c 0 1.05
+* summing-node reset level as the bias cell makes it, 0.575 vdda
+vcmi vcmi_c 0 {0.575 * vdd}
 vfar far 0 0.9
 vin vin 0 0.9
 ib_c ib_c 0 10u

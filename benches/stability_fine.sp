@@ -90,7 +90,9 @@ let loop_current = -i(vprobe_p) / (1 + i(vprobe_p))
 let loop = (ac1.loop_voltage * loop_current - 1) / (ac1.loop_voltage + loop_current + 2)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
-meas ac loop_dc_db find loop_db at=10k
+* Read the flat loop gain at 100 kHz, because at 125 C the leakage on the summing nodes
+* moves the replica's open-loop corner above 10 kHz.
+meas ac loop_dc_db find loop_db at=100k
 meas ac ugf_hz when loop_db=0 cross=1
 meas ac phase_at_ugf find loop_phase when loop_db=0 cross=1
 let pm = 180 + phase_at_ugf
@@ -112,7 +114,7 @@ let cm_closed = (v(vfp) + v(vfn)) / 2 / v(vcm_amp)
 let cm_loop = cm_closed / (1 - cm_closed)
 let cm_db = db(cm_loop)
 let cm_phase = 180 / pi * cph(cm_loop)
-meas ac cm_dc_db find cm_db at=10k
+meas ac cm_dc_db find cm_db at=100k
 meas ac cm_ugf_hz when cm_db=0 fall=1
 meas ac cm_phase_at_ugf find cm_phase when cm_db=0 fall=1
 let pm_cm = 180 + cm_phase_at_ugf

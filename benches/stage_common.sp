@@ -10,7 +10,7 @@
 * timing: reset released half a period before the first conversion
 .param tck = {1 / fclk4}
 .param tconv = {4 * tck}
-.param tclock = 25n
+.param tclock = 250n
 .param trelease = {tclock + 1.5 * tck}
 .param tfirst = {tclock + 2 * tck}
 .param tchange = {1.5 * tck}
@@ -107,7 +107,7 @@ xcap_vf_p vfhp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcap_vf_n vfhn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .option reltol=1e-4 method=gear
-.tran 20p {tstop} 0 100p
+.tran 20p {tstop} 0 500p
 .save v(vinp_source) v(vinn_source) v(vchp) v(vchn) v(vfhp) v(vfhn) v(d_hi) v(d_lo)
 + v(xdut.phi1) v(xdut.phi1e) v(xdut.phi2a) v(xdut.phi2ae_seq) v(xdut.phi2b) v(xdut.phi2be_seq)
 + v(vdda) v(vddd) i(vdda) i(vddd)

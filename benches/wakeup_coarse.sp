@@ -6,7 +6,8 @@ enkstage coarse opamp wake-up in its MDAC
 .param tck = 12.5n
 .param gap = 0.5n
 .param tedge = 100p
-.param tpre = 3n
+.param toff = 1.5n
+.param tpre = {toff + gap + 1.5 * tck}
 .param tphi1 = {tpre + tck}
 .param trise = {tphi1 + gap}
 .param tend = {tpre + 2.5 * tck}
@@ -27,7 +28,7 @@ crefn vrefn 0 200p
 vcm_source vcm_source 0 0.9
 rcm vcm_source vcm 10
 ccm vcm 0 200p
-vcmi_source vcmi_source 0 1.05
+vcmi_source vcmi_source 0 {0.575 * vdd}
 rcmi vcmi_source vcmi_c 1k
 cvcmi vcmi_c 0 20p
 ib_c ib_c 0 10u
@@ -38,11 +39,12 @@ rinp vinp_source vinp 50
 vinn_source vinn_source 0 {0.9 - vind / 2}
 rinn vinn_source vinn 50
 
-* Close the phase before this conversion first (en and run high until 1.5 ns), so that
+* Close the phase before this conversion first (en and run high until toff), so that
 * every boot switch, the output clamps included, has charged its boost capacitor once.
+* The opamp then stays off through phi2b and phi1, as long as in the stage.
 
-* phases through kit buffers. run follows en through one delay cell; dlygate4sd3_1
-* aborts at ss in ngspice (pfet_01v8_hvt parameter check), so clkdlybuf4s50_1 is used.
+* phases through kit buffers. run follows en through the sequencer's gap cells,
+* clkdlybuf4s50_1 then clkdlybuf4s15_1 (dlygate4sd3_1 aborts at ss in ngspice).
 vphi1 phi1_source 0 pwl(0 0 {tpre} 0 {tpre + tedge} {vdd} {tphi1} {vdd} {tphi1 + tedge} 0)
 xphi1 phi1_source 0 0 vddd vddd phi1 sky130_fd_sc_hd__buf_4
 vphi1e phi1e_source 0 pwl(0 0 {tpre} 0 {tpre + tedge} {vdd} {tphi1 - gap} {vdd} {tphi1 - gap + tedge} 0)
@@ -51,9 +53,15 @@ vphi2a phi2a_source 0 pwl(0 0 {trise} 0 {trise + tedge} {vdd} {tend} {vdd} {tend
 xphi2a phi2a_source 0 0 vddd vddd phi2a sky130_fd_sc_hd__buf_4
 vphi2ae phi2ae_source 0 pwl(0 0 {trise} 0 {trise + tedge} {vdd} {tend - gap} {vdd} {tend - gap + tedge} 0)
 xphi2ae phi2ae_source 0 0 vddd vddd phi2ae sky130_fd_sc_hd__buf_4
-ven en_source 0 pwl(0 {vdd} 1.5n {vdd} {1.5n + tedge} 0 {trise} 0 {trise + tedge} {vdd} {tend + gap} {vdd} {tend + gap + tedge} 0)
+ven en_source 0 pwl(0 {vdd} {toff} {vdd} {toff + tedge} 0 {trise} 0 {trise + tedge} {vdd} {tend + gap} {vdd} {tend + gap + tedge} 0)
 xen en_source 0 0 vddd vddd en_c sky130_fd_sc_hd__buf_4
-xrun en_c 0 0 vddd vddd run_c sky130_fd_sc_hd__clkdlybuf4s50_1
+xgap en_c 0 0 vddd vddd en_gap sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay en_gap 0 0 vddd vddd en_late sky130_fd_sc_hd__clkdlybuf4s15_1
+
+* run falls with the phase, one gap before en
+vwindow window_source 0 pwl(0 {vdd} {toff - gap} {vdd} {toff - gap + tedge} 0 {trise} 0 {trise + tedge} {vdd} {tend} {vdd} {tend + tedge} 0)
+xwindow window_source 0 0 vddd vddd window sky130_fd_sc_hd__buf_4
+xrun en_late window 0 0 vddd vddd run_c sky130_fd_sc_hd__and2_1
 
 * sub-ADC decisions for vind, one nanosecond into the phase
 vhp hp_source 0 pwl(0 0 {tdecide} 0 {tdecide + tedge} {vdd * high})
@@ -105,12 +113,13 @@ xk2 k2 far sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1
 .ends
 
 .csparam tfinal = {tend - gap}
-.save v(vcp) v(vcn) v(en_c)
+.save v(vcp) v(vcn) v(en_c) v(run_c)
 .tran 20p {tend + 2n}
 
 .control
 * start every figure from a value that no measure can return
 let t_en = 0
+let t_run = 0
 let cm_wake = -1
 let cm_final = -1
 let vc_final = -9
@@ -118,14 +127,15 @@ run
 
 * locate en and read the output common mode 3 ns later
 meas tran t_en when v(en_c)=0.9 rise=1 from=2n
+meas tran t_run when v(run_c)=0.9 rise=1 from=2n
 let cm = (v(vcp) + v(vcn)) / 2
 let vc = v(vcp) - v(vcn)
 let t_wake = t_en + 3n
 meas tran cm_wake find cm at=$&t_wake
 meas tran cm_final find cm at=$&tfinal
 meas tran vc_final find vc at=$&tfinal
-if (t_en < 2n)
-  echo "wakeup_coarse: enable edge not found"
+if (t_en < 2n | t_run < t_en)
+  echo "wakeup_coarse: enable or run edge not found"
   quit 1
 end
 if (cm_wake < 0 | cm_final < 0 | vc_final < -5)
@@ -134,6 +144,8 @@ if (cm_wake < 0 | cm_final < 0 | vc_final < -5)
 end
 let cm_err = abs(cm_wake - cm_final) * 1000
 echo "cm_err_coarse_mv = $&cm_err"
+let run_delay = (t_run - t_en) * 1e9
+echo "run_delay_ns = $&run_delay"
 echo "cm_final_coarse_v = $&cm_final"
 echo "vc_final_coarse_v = $&vc_final"
 quit 0

@@ -11,14 +11,20 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vss vss 0 0
 vcm_src vcm_s 0 0.9
-rcm vcm_s vcm 100
+rcm vcm_s vcm 10
+ccm vcm 0 200p
 vrefp_src vrefp_s 0 1.3
 rrefp vrefp_s vrefp 5
 vrefn_src vrefn_s 0 0.5
 rrefn vrefn_s vrefn 5
-vcmif_src vcmif_s 0 1.18
-rcmif vcmif_s vcmi_f 100
-cvcmif vcmi_f 0 5p
+vcmif_src vcmif_s 0 {0.575 * vdd}
+rcmif vcmif_s vcmi_f 5k
+cvcmif vcmi_f 0 10p
+
+* Start the floating summing and CS top-plate nodes at vcmi_f, as after earlier conversions.
+* At a DC point they float up towards vdda, and their first reset would pump vcmi_f far off.
+.ic v(xdut.xcore.sum_p)={0.575 * vdd} v(xdut.xcore.sum_n)={0.575 * vdd}
++ v(xdut.xcore.cs_top_p)={0.575 * vdd} v(xdut.xcore.cs_top_n)={0.575 * vdd}
 iib ib_f 0 10u
 vphi1_src phi1_s 0 pwl(0n 0 1n 0 1.1n {vdd} 13n {vdd} 13.1n 0 51n 0 51.1n {vdd} 63n {vdd} 63.1n 0)
 xbuf_phi1 phi1_s vss vss vddd vddd phi1 sky130_fd_sc_hd__buf_4
@@ -36,7 +42,8 @@ ven_raw_src en_raw_s 0 pwl(0n 0 32.25n 0 32.35n {vdd} 50.5n {vdd} 50.6n 0 82.25n
 xbuf_en_raw en_raw_s vss vss vddd vddd en_raw sky130_fd_sc_hd__buf_4
 vdec_src dec_s 0 pwl(0n 0 14.5n 0 14.6n {vdd} 51n {vdd} 51.1n 0 64.5n 0 64.6n {vdd} 101n {vdd} 101.1n 0)
 xbuf_dec dec_s vss vss vddd vddd dec sky130_fd_sc_hd__buf_4
-xdly en_raw vss vss vddd vddd en_dly sky130_fd_sc_hd__dlygate4sd3_1
+xdly_long en_raw vss vss vddd vddd en_mid sky130_fd_sc_hd__clkdlybuf4s50_1
+xdly_short en_mid vss vss vddd vddd en_dly sky130_fd_sc_hd__clkdlybuf4s15_1
 xen en_raw en_dly vss vss vddd vddd en_f sky130_fd_sc_hd__or2_2
 xrun en_raw en_dly vss vss vddd vddd run_f sky130_fd_sc_hd__and2_2
 vhp_src hp_s 0 pwl(0n 0 14.5n 0 14.6n {vdd} 51n {vdd} 51.1n 0 64.5n 0 64.6n {vdd} 101n {vdd} 101.1n 0)

@@ -31,7 +31,7 @@ foreach script $scripts {
     }
     set status [catch {exec tclsh $script 2>@1} output]
     puts $output
-    set summary [lindex [regexp -all -inline -line {^(\d+) passed, (\d+) failed$} $output] end-2 end]
+    set summary [lrange [regexp -all -inline -line {^(\d+) passed, (\d+) failed$} $output] end-2 end]
     if {[llength $summary] != 3} {
         puts "FAIL: $script printed no summary"
         incr failed

@@ -265,10 +265,10 @@ C {lab_pin.sym} 420 1330 0 0 {name=l160 lab=vdda}
 C {lab_pin.sym} 380 1360 0 0 {name=l161 lab=mirror_c}
 C {lab_pin.sym} 420 1390 0 0 {name=l162 lab=vcmi_c}
 C {lab_pin.sym} 420 1360 0 0 {name=l163 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1260 0 0 {name=CDc model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1260 0 0 {name=CDc model=cap_mim_m3_1 W=25 L=25 MF=3 spiceprefix=X}
 C {lab_pin.sym} 800 1230 0 0 {name=l164 lab=vcmi_c}
 C {lab_pin.sym} 800 1290 0 0 {name=l165 lab=vss}
-T {20 pF absorbs the reset kick and sets the loop pole} 840 1300 0 0 0.2 0.2 {}
+T {3.75 pF, so the buffer slews up in 0.2 us at power-up} 840 1300 0 0 0.2 0.2 {}
 T {Buffer for vcmi_f} 1300 1020 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1160 0 0 {name=MIf1 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -309,7 +309,7 @@ C {lab_pin.sym} 1720 1330 0 0 {name=l178 lab=vdda}
 C {lab_pin.sym} 1680 1360 0 0 {name=l179 lab=mirror_f}
 C {lab_pin.sym} 1720 1390 0 0 {name=l180 lab=vcmi_f}
 C {lab_pin.sym} 1720 1360 0 0 {name=l181 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1260 0 0 {name=CDf model=cap_mim_m3_1 W=25 L=25 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1260 0 0 {name=CDf model=cap_mim_m3_1 W=25 L=25 MF=3 spiceprefix=X}
 C {lab_pin.sym} 2100 1230 0 0 {name=l182 lab=vcmi_f}
 C {lab_pin.sym} 2100 1290 0 0 {name=l183 lab=vss}
-T {10 pF, the same role} 2140 1300 0 0 0.2 0.2 {}
+T {3.75 pF, the same role} 2140 1300 0 0 0.2 0.2 {}

@@ -46,7 +46,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=vddr}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdda}
 T {10 uA into vbn} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MBN L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MBN L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-T {unit of the tails, 10 uA} 1260 40 0 0 0.2 0.2 {}
+T {unit of the tails, 10 uA, half density for tail headroom} 1260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MXR L=0.2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=vxref}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=vddr}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdda}
 T {A3 unit at one tail unit of current} 1660 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MXN L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MXN L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -75,7 +75,7 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=vxref}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vss}
-T {tail unit} 2060 40 0 0 0.2 0.2 {}
+T {tail unit, 10 uA} 2060 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MS1 L=0.15 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -86,7 +86,7 @@ C {lab_pin.sym} -20 260 0 0 {name=l26 lab=enb}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=vdda}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vdda}
 T {header, under 30 mV drop at 0.7 mA} 60 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MS2 L=0.15 W=30 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MS2 L=0.15 W=90 nf=18 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -95,7 +95,7 @@ C {lab_pin.sym} 420 230 0 0 {name=l29 lab=vsss}
 C {lab_pin.sym} 380 260 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 420 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 260 0 0 {name=l32 lab=vss}
-T {footer, under 15 mV drop at 0.7 mA} 460 300 0 0 0.2 0.2 {}
+T {footer, under 10 mV drop at 0.7 mA, so the tails keep their share of vbn} 460 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 260 0 0 {name=MA1P L=0.35 W=48 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=inp}
 C {lab_pin.sym} 1220 290 0 0 {name=l39 lab=tail1}
 C {lab_pin.sym} 1220 260 0 0 {name=l40 lab=vss}
 T {A1, lvt for tail headroom} 1260 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=MT1 L=0.5 W=22 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=MT1 L=0.5 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -125,8 +125,8 @@ C {lab_pin.sym} 1620 230 0 0 {name=l41 lab=tail1}
 C {lab_pin.sym} 1580 260 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 1620 290 0 0 {name=l43 lab=vsss}
 C {lab_pin.sym} 1620 260 0 0 {name=l44 lab=vss}
-T {fixed share of the tail} 1660 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=MT2 L=0.5 W=36 nf=6 mult=1
+T {fixed share, 60 uA} 1660 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=MT2 L=0.5 W=108 nf=18 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -135,7 +135,7 @@ C {lab_pin.sym} 2020 230 0 0 {name=l45 lab=tail1}
 C {lab_pin.sym} 1980 260 0 0 {name=l46 lab=cmc}
 C {lab_pin.sym} 2020 290 0 0 {name=l47 lab=vsss}
 C {lab_pin.sym} 2020 260 0 0 {name=l48 lab=vss}
-T {share set by the output CMFB} 2060 300 0 0 0.2 0.2 {}
+T {540 uA at cmc = vbn, set by the output CMFB} 2060 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MA3P L=0.2 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -156,26 +156,25 @@ C {lab_pin.sym} 380 520 0 0 {name=l54 lab=xn}
 C {lab_pin.sym} 420 490 0 0 {name=l55 lab=vdds}
 C {lab_pin.sym} 420 520 0 0 {name=l56 lab=vdda}
 T {30 units of MREF} 460 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=MA2P L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 520 0 0 {name=MA2P L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 490 0 0 {name=l57 lab=xp}
 C {lab_pin.sym} 780 520 0 0 {name=l58 lab=inp}
 C {lab_pin.sym} 820 550 0 0 {name=l59 lab=tail2}
 C {lab_pin.sym} 820 520 0 0 {name=l60 lab=vss}
-T {A2, weak inversion} 860 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MA2N L=0.5 W=2 nf=1 mult=1
+T {A2, lvt so MT3 keeps headroom with inputs at 0.98 V} 860 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 520 0 0 {name=MA2N L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 0 {name=l61 lab=xn}
 C {lab_pin.sym} 1180 520 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 1220 550 0 0 {name=l63 lab=tail2}
 C {lab_pin.sym} 1220 520 0 0 {name=l64 lab=vss}
-T {A2, weak inversion} 1260 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 520 0 0 {name=ML2P L=0.2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -246,7 +245,7 @@ C {lab_pin.sym} 1580 780 0 0 {name=l90 lab=vxref}
 C {lab_pin.sym} 1620 750 0 0 {name=l91 lab=cm1}
 C {lab_pin.sym} 1620 780 0 0 {name=l92 lab=vdda}
 T {reference side} 1660 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 780 0 0 {name=MC1D L=0.5 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 780 0 0 {name=MC1D L=0.5 W=1.2121212121212122 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -255,8 +254,8 @@ C {lab_pin.sym} 2020 750 0 0 {name=l93 lab=cmx}
 C {lab_pin.sym} 1980 780 0 0 {name=l94 lab=cmx}
 C {lab_pin.sym} 2020 810 0 0 {name=l95 lab=vsss}
 C {lab_pin.sym} 2020 780 0 0 {name=l96 lab=vss}
-T {quarter of MT3} 2060 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MC2T L=0.5 W=2 nf=1 mult=1
+T {MT3 over 3.3, centers xp on vxref over the corners} 2060 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MC2T L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -304,7 +303,7 @@ C {lab_pin.sym} 1580 1040 0 0 {name=l114 lab=cms}
 C {lab_pin.sym} 1620 1010 0 0 {name=l115 lab=vdds}
 C {lab_pin.sym} 1620 1040 0 0 {name=l116 lab=vdda}
 T {x4, 40 uA} 1660 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1040 0 0 {name=MC2N L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1040 0 0 {name=MC2N L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -314,7 +313,7 @@ C {lab_pin.sym} 1980 1040 0 0 {name=l118 lab=cmc}
 C {lab_pin.sym} 2020 1070 0 0 {name=l119 lab=vsss}
 C {lab_pin.sym} 2020 1040 0 0 {name=l120 lab=vss}
 T {same density as MBN, so clamp to vbn} 2060 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MKXP L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MKXP L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -323,7 +322,8 @@ C {lab_pin.sym} 20 1270 0 0 {name=l121 lab=xp}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=runb}
 C {lab_pin.sym} 20 1330 0 0 {name=l123 lab=vxref}
 C {lab_pin.sym} 20 1300 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MKBXP L=0.15 W=1 nf=1 mult=1
+T {Plain CMOS clamps, although their levels sit between 0.53 and 1.07 V. They carry no current while the opamp is off and only hold each node at its own reference level. W 4 so that xp and xn hold through the vdds step at en.} 60 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MKBXP L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -332,7 +332,7 @@ C {lab_pin.sym} 420 1330 0 0 {name=l125 lab=xp}
 C {lab_pin.sym} 380 1300 0 0 {name=l126 lab=run}
 C {lab_pin.sym} 420 1270 0 0 {name=l127 lab=vxref}
 C {lab_pin.sym} 420 1300 0 0 {name=l128 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MKXN L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MKXN L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -341,7 +341,7 @@ C {lab_pin.sym} 820 1270 0 0 {name=l129 lab=xn}
 C {lab_pin.sym} 780 1300 0 0 {name=l130 lab=runb}
 C {lab_pin.sym} 820 1330 0 0 {name=l131 lab=vxref}
 C {lab_pin.sym} 820 1300 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=MKBXN L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=MKBXN L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -350,7 +350,7 @@ C {lab_pin.sym} 1220 1330 0 0 {name=l133 lab=xn}
 C {lab_pin.sym} 1180 1300 0 0 {name=l134 lab=run}
 C {lab_pin.sym} 1220 1270 0 0 {name=l135 lab=vxref}
 C {lab_pin.sym} 1220 1300 0 0 {name=l136 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=MKCMS L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=MKCMS L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -359,7 +359,7 @@ C {lab_pin.sym} 1620 1270 0 0 {name=l137 lab=cms}
 C {lab_pin.sym} 1580 1300 0 0 {name=l138 lab=runb}
 C {lab_pin.sym} 1620 1330 0 0 {name=l139 lab=ib}
 C {lab_pin.sym} 1620 1300 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=MKBCMS L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=MKBCMS L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -368,7 +368,7 @@ C {lab_pin.sym} 2020 1330 0 0 {name=l141 lab=cms}
 C {lab_pin.sym} 1980 1300 0 0 {name=l142 lab=run}
 C {lab_pin.sym} 2020 1270 0 0 {name=l143 lab=ib}
 C {lab_pin.sym} 2020 1300 0 0 {name=l144 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MKCMC L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MKCMC L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -377,7 +377,7 @@ C {lab_pin.sym} 20 1530 0 0 {name=l145 lab=cmc}
 C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=runb}
 C {lab_pin.sym} 20 1590 0 0 {name=l147 lab=vbn}
 C {lab_pin.sym} 20 1560 0 0 {name=l148 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1560 0 0 {name=MKBCMC L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 1560 0 0 {name=MKBCMC L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -386,7 +386,7 @@ C {lab_pin.sym} 420 1590 0 0 {name=l149 lab=cmc}
 C {lab_pin.sym} 380 1560 0 0 {name=l150 lab=run}
 C {lab_pin.sym} 420 1530 0 0 {name=l151 lab=vbn}
 C {lab_pin.sym} 420 1560 0 0 {name=l152 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1560 0 0 {name=MKCMX L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 1560 0 0 {name=MKCMX L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -395,7 +395,7 @@ C {lab_pin.sym} 820 1530 0 0 {name=l153 lab=cmx}
 C {lab_pin.sym} 780 1560 0 0 {name=l154 lab=runb}
 C {lab_pin.sym} 820 1590 0 0 {name=l155 lab=vbn}
 C {lab_pin.sym} 820 1560 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1560 0 0 {name=MKBCMX L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1560 0 0 {name=MKBCMX L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -444,3 +444,15 @@ C {capa.sym} 1200 2120 0 0 {name=CWXN m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 1200 2090 0 0 {name=l181 lab=xn}
 C {lab_pin.sym} 1200 2150 0 0 {name=l182 lab=vss}
 T {estimated} 1240 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2120 0 0 {name=CDX model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 2090 0 0 {name=l183 lab=vdda}
+C {lab_pin.sym} 1600 2150 0 0 {name=l184 lab=vxref}
+T {2 pF, holds vxref through the vdds step at en} 1640 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2120 0 0 {name=CDN model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2090 0 0 {name=l185 lab=vbn}
+C {lab_pin.sym} 2000 2150 0 0 {name=l186 lab=vss}
+T {2 pF, holds vbn through the vsss step at en} 2040 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2320 0 0 {name=CDI model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2290 0 0 {name=l187 lab=vdda}
+C {lab_pin.sym} 0 2350 0 0 {name=l188 lab=ib}
+T {1 pF, holds ib through the enable steps} 40 2360 0 0 0.2 0.2 {}

@@ -57,3 +57,7 @@ The CMFB mirror was first ×10 where ×20 was needed, and channel-length modulat
 ## Fine MDAC: common-mode charge pumped into vcmi_f
 
 With CS's bottom plate on vrefn in phi1 and phi2b and on the crossed vc in phi2a, each conversion pushed about 0.8 pC of common-mode charge into vcmi_f through CS's top-plate switch, 16 uA at 20 MS/s. In the first whole-stage run (gain bench, tt) vcmi_f rose from 1.2 V to 1.42 V and the fine summing nodes sat near 1.40 V in phi2b, far outside the opamp's input range, and the residue missed by 60 mV. CS is being split into halves on vrefp and vrefn, whose average is vc's common mode, and vcmi_f now comes from a buffer.
+
+## Reset levels too slow after power-up
+
+The first buffered bias had 20 pF and 10 pF on vcmi_c and vcmi_f behind 5-transistor followers with 20 uA tails, so at power-up they slewed at 1 V/us. In the first whole-stage run, with the clock starting 25 ns after the supply ramp, vcmi_c was still at 0.06 V in the third conversion, both summing nodes sat near ground, and vc stayed at zero. The decoupling is now 3.75 pF per level, which the buffers charge in about 0.2 us, and the stage bench holds rst_n low for the first 0.27 us, as a power-on reset would.
