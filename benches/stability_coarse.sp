@@ -8,8 +8,10 @@ vrefp vrefp 0 1.3
 vrefn vrefn 0 0.5
 vcm vcm_source 0 dc 0.9 ac 0
 rcm vcm_source vcm 10
-* summing-node reset level as the bias cell makes it, 0.575 vdda
-vcmi vcmi_c 0 {0.575 * vdd}
+* summing-node reset level as the bias cell makes it, 0.575 vdda from its buffer
+vcmi vcmi_source 0 {0.575 * vdd}
+rcmi vcmi_source vcmi_c 3k
+cvcmi vcmi_c 0 3.75p
 vfar far 0 0.9
 vin vin 0 0.9
 ib_c ib_c 0 10u

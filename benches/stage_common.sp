@@ -5,6 +5,7 @@
 .include "$ROOT/spice/mdac_coarse.spice"
 .include "$ROOT/spice/mdac_fine.spice"
 .include "$ROOT/spice/stage_core.spice"
+.include "$ROOT/benches/next_stage.sp"
 .include "$ROOT/spice/enkstage.spice"
 
 * timing: reset released half a period before the first conversion
@@ -38,6 +39,9 @@ vcm_source vcm_source 0 0.9
 rcm vcm_source vcm 10
 ccm vcm 0 200p
 ibias vbench ibias 10u
+vref_next_source vref_next_source 0 {0.575 * vdd}
+rref_next vref_next_source vref_next 10
+cref_next vref_next 0 200p
 
 * 16 levels over +-0.8 V, none on a threshold, after two warm-up levels
 .param l0 = 0.03
@@ -92,29 +96,23 @@ rsource_n vinn_source vinn 50
 xdut vinp vinn vcp vcn vfp vfn phi2ae phi2be d_hi d_lo clk4 rst_n vrefp vrefn vcm ibias
 + vdda vddd 0 enkstage
 
-* next stage: vc onto 0.5 pF, 0.25 pF and two comparators, vf onto 0.5 pF
-xnext_vc_p vcp vchp phi2ae vbench 0 boot_switch
-xnext_vc_n vcn vchn phi2ae vbench 0 boot_switch
-xnext_vf_p vfp vfhp phi2be vbench 0 boot_switch
-xnext_vf_n vfn vfhn phi2be vbench 0 boot_switch
-xcap_vc_p1 vchp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcap_vc_p2 vchp 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xcap_vc_p3 vchp 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcap_vc_n1 vchn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcap_vc_n2 vchn 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xcap_vc_n3 vchn 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcap_vf_p vfhp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcap_vf_n vfhn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* next stage, sampling vc on phi2ae and vf on phi2be
+xnext vcp vcn vfp vfn phi2ae phi2be vref_next vbench 0
++ vc_bottom_p vc_top_p vc_bottom_n vc_top_n vf_bottom_p vf_top_p vf_bottom_n vf_top_n next_stage
 
 .option reltol=1e-4 method=gear
 .tran 20p {tstop} 0 500p
-.save v(vinp_source) v(vinn_source) v(vchp) v(vchn) v(vfhp) v(vfhn) v(d_hi) v(d_lo)
+.save v(vinp_source) v(vinn_source) v(vc_bottom_p) v(vc_top_p) v(vc_bottom_n) v(vc_top_n) v(vf_bottom_p) v(vf_top_p) v(vf_bottom_n) v(vf_top_n) v(d_hi) v(d_lo)
 + v(xdut.phi1) v(xdut.phi1e) v(xdut.phi2a) v(xdut.phi2ae_seq) v(xdut.phi2b) v(xdut.phi2be_seq)
 + v(vdda) v(vddd) i(vdda) i(vddd)
 
 .control
 set num_threads=1
 run
+let vchp = v(vc_bottom_p) - v(vc_top_p)
+let vchn = v(vc_bottom_n) - v(vc_top_n)
+let vfhp = v(vf_bottom_p) - v(vf_top_p)
+let vfhn = v(vf_bottom_n) - v(vf_top_n)
 let vinp = v(vinp_source)
 let vinn = v(vinn_source)
 let phi1 = v(xdut.phi1)
@@ -127,5 +125,5 @@ let i_vdda = i(vdda)
 let i_vddd = i(vddd)
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat vinp vinn v(vchp) v(vchn) v(vfhp) v(vfhn) v(d_hi) v(d_lo) phi1 phi1e phi2a phi2ae phi2b phi2be v(vdda) v(vddd) i_vdda i_vddd
+wrdata stage.dat vinp vinn vchp vchn vfhp vfhn v(d_hi) v(d_lo) phi1 phi1e phi2a phi2ae phi2b phi2be v(vdda) v(vddd) i_vdda i_vddd
 .endc

@@ -29,8 +29,8 @@ vcm_source vcm_source 0 0.9
 rcm vcm_source vcm 10
 ccm vcm 0 200p
 vcmi_source vcmi_source 0 {0.575 * vdd}
-rcmi vcmi_source vcmi_c 1k
-cvcmi vcmi_c 0 20p
+rcmi vcmi_source vcmi_c 3k
+cvcmi vcmi_c 0 3.75p
 ib_c ib_c 0 10u
 
 * input through a 50 ohm source

@@ -19,10 +19,12 @@ xflip_p vfp c2_p phi2b vddd vss boot_switch
 xflip_n vfn c2_n phi2b vddd vss boot_switch
 
 * Coarse residue onto both halves of CS, crossed
-xresidue_a_p vcn csa_p phi2a vddd vss boot_switch
-xresidue_b_p vcn csb_p phi2a vddd vss boot_switch
-xresidue_a_n vcp csa_n phi2a vddd vss boot_switch
-xresidue_b_n vcp csb_n phi2a vddd vss boot_switch
+* These open on phi2ae with the top plate, which opens first, so that they are open before
+* the coarse clamps pull vc away one gap later.
+xresidue_a_p vcn csa_p phi2ae vddd vss boot_switch
+xresidue_b_p vcn csb_p phi2ae vddd vss boot_switch
+xresidue_a_n vcp csa_n phi2ae vddd vss boot_switch
+xresidue_b_n vcp csb_n phi2ae vddd vss boot_switch
 
 * CS bottom plates to the references
 * Half a rests on vrefp and half b on vrefn in phi1 and phi2b. Their mean equals the common mode of vc,

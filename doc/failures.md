@@ -61,3 +61,11 @@ With CS's bottom plate on vrefn in phi1 and phi2b and on the crossed vc in phi2a
 ## Reset levels too slow after power-up
 
 The first buffered bias had 20 pF and 10 pF on vcmi_c and vcmi_f behind 5-transistor followers with 20 uA tails, so at power-up they slewed at 1 V/us. In the first whole-stage run, with the clock starting 25 ns after the supply ramp, vcmi_c was still at 0.06 V in the third conversion, both summing nodes sat near ground, and vc stayed at zero. The decoupling is now 3.75 pF per level, which the buffers charge in about 0.2 us, and the stage bench holds rst_n low for the first 0.27 us, as a power-on reset would.
+
+## Late CS top-plate switch
+
+The CS top-plate switch was driven by a nor2_2 into about 0.4 pF of lvt gate and took about 1.5 ns to open, so CS kept following vc past the end of phi2a, through the coarse output's turn-off glitch, and took about 0.2 pC of common-mode charge per side. It is now driven from phi2ae through one inv_8, the same edge that opens the next stage's vc switches.
+
+## Coarse clamps racing the vc sampling switches
+
+With the next stage's input switches and CS's bottom-plate switches opening on phi2a, the coarse clamps (released by run_c, which falls with phi2a) pulled vc by about 0.25 V while those boot switches were still turning off. With the top plates already floating, the top-plate parasitics turned that step into a differential error of 4 to 7 mV on the held vc, and the gain bench read a stage gain error of -1.4 % at tt. Every switch that samples vc now opens on phi2ae, one gap before the clamps, with the top-plate switches opening first.
