@@ -1,11 +1,5 @@
-* Fine MDAC noise in phi2b, an estimate
+enkstage fine MDAC noise in phi2b, an estimate
 
-.option num_threads=1
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include build/netlist/fine_core.spice
-.include build/netlist/boot_switch.spice
 
 * Supplies and references
 vdda vdda 0 {vdd}

@@ -43,6 +43,12 @@ XSFN vinn bfn phi1 vddd vss boot_switch
 XRSP vcmi_c sump phi1e vddd vss boot_switch
 XRSN vcmi_c sumn phi1e vddd vss boot_switch
 
+* Reset-level reservoir
+* Each reset boot switch takes about 0.5 pC from vcmi_c as it closes. Without local
+* charge, the bias buffer's 3 kohm output lets the reset level sag by over 100 mV at ss_cold.
+XCRA vcmi_c vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
+XCRB vcmi_c vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
+
 * Feedback capacitors flipped to the outputs
 XFBP vcp bfp phi2a vddd vss boot_switch
 XFBN vcn bfn phi2a vddd vss boot_switch
