@@ -23,10 +23,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 270 0 1 {name=l5 lab=in}
-C {lab_pin.sym} 340 300 0 0 {name=l6 lab=gate}
+C {lab_pin.sym} 340 300 0 0 {name=l6 lab=track}
 C {lab_pin.sym} 380 330 0 1 {name=l7 lab=boot_bot}
 C {lab_pin.sym} 380 300 0 1 {name=l8 lab=vss}
-T {tracks boot_bot to in} 410 345 0 0 0.2 0.2 {}
+T {gated by track, opens first at turn-off} 410 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=M3 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -98,8 +98,8 @@ C {lab_pin.sym} 1100 530 0 1 {name=l37 lab=gate_low}
 C {lab_pin.sym} 1060 560 0 0 {name=l38 lab=off}
 C {lab_pin.sym} 1100 590 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1100 560 0 1 {name=l40 lab=vss}
-T {turn-off 0.33 ns at ss_cold} 1130 605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 560 0 0 {name=M11 L=0.35 W=0.42 nf=1 mult=1
+T {turn-off 0.2 ns at ss_cold} 1130 605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 560 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1460 530 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1420 560 0 0 {name=l42 lab=on}
 C {lab_pin.sym} 1460 590 0 1 {name=l43 lab=off}
 C {lab_pin.sym} 1460 560 0 1 {name=l44 lab=vdd}
-T {slow rise, boot_bot resets before M10} 1490 605 0 0 0.2 0.2 {}
+T {fast rise, M2 opens first} 1490 605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 560 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -162,15 +162,33 @@ C {lab_pin.sym} 1420 820 0 0 {name=l66 lab=bot_reset}
 C {lab_pin.sym} 1460 850 0 1 {name=l67 lab=gate_low}
 C {lab_pin.sym} 1460 820 0 1 {name=l68 lab=vdd}
 T {lifts gate_low, M9 Vds < 1.89 V} 1490 865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 820 0 0 {name=C1 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 790 0 0 {name=l69 lab=boot_top}
-C {lab_pin.sym} 1800 850 0 0 {name=l70 lab=boot_bot}
-T {boost cap 346 fF, 9.6 x the M1 gate} 1850 865 0 0 0.2 0.2 {}
-C {capa.sym} 0 1080 0 0 {name=C2 m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 0 1050 0 0 {name=l71 lab=boot_bot}
-C {lab_pin.sym} 0 1110 0 0 {name=l72 lab=vss}
-T {MIM bottom plate, estimated} 50 1125 0 0 0.2 0.2 {}
-C {capa.sym} 360 1080 0 0 {name=C3 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 360 1050 0 0 {name=l73 lab=gate}
-C {lab_pin.sym} 360 1110 0 0 {name=l74 lab=vss}
-T {gate wire, estimated} 410 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 820 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 790 0 1 {name=l69 lab=gate}
+C {lab_pin.sym} 1780 820 0 0 {name=l70 lab=boot_bot}
+C {lab_pin.sym} 1820 850 0 1 {name=l71 lab=track}
+C {lab_pin.sym} 1820 820 0 1 {name=l72 lab=boot_top}
+T {weak, track follows gate} 1850 865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1080 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1050 0 1 {name=l73 lab=track}
+C {lab_pin.sym} -20 1080 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 20 1110 0 1 {name=l75 lab=gate_low}
+C {lab_pin.sym} 20 1080 0 1 {name=l76 lab=vss}
+T {opens M2 before the gate falls} 50 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1080 0 0 {name=C1 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 1050 0 0 {name=l77 lab=boot_top}
+C {lab_pin.sym} 360 1110 0 0 {name=l78 lab=boot_bot}
+T {boost cap 346 fF, 9.6 x the M1 gate} 410 1125 0 0 0.2 0.2 {}
+C {capa.sym} 720 1080 0 0 {name=C2 m=1 value=4f lvs_ignore=open}
+C {lab_pin.sym} 720 1050 0 0 {name=l79 lab=boot_bot}
+C {lab_pin.sym} 720 1110 0 0 {name=l80 lab=vss}
+T {MIM bottom plate, estimated} 770 1125 0 0 0.2 0.2 {}
+C {capa.sym} 1080 1080 0 0 {name=C3 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1080 1050 0 0 {name=l81 lab=gate}
+C {lab_pin.sym} 1080 1110 0 0 {name=l82 lab=vss}
+T {gate wire, estimated} 1130 1125 0 0 0.2 0.2 {}
