@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading it against the specification
      - CI time was undercounted by about three times.
      - Blocks every row on a 2-core runner
      - Only stage and stage30 carry the sequencer as transistors. The gain bench runs stage_core with bench phases, three conversions per sample.
-     - CPU times below.
+     - The CI run of commit 80329e7 on this machine (8 cores). See the CPU times below.
    * - R6
      - Model agreement had no budget.
      - Risks model_agreement
@@ -82,3 +82,46 @@ The plan was reviewed before design work by reading it against the specification
      - Hides threshold misses
      - The threshold bench changes only the input source with ``alter`` inside one run, so one draw answers every step.
      - Threshold bench.
+
+CPU time
+--------
+
+The first whole CI run (commit 80329e7, `.ci/run` in a fresh clone, 8 cores, eight ngspice runs at once) took about 70 minutes, of which the build and `make check` took under one minute. The wall time of each bench run, with the machine fully loaded, was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes each
+     - Run-minutes
+   * - stage (sequencer as transistors, 18 conversions)
+     - 5 corners
+     - 37 to 53
+     - 211
+   * - stage30
+     - 1 (tt)
+     - about 25
+     - 25
+   * - gain (stage_core, 3 conversions)
+     - 30 samples at tt
+     - 4.3 to 5.6
+     - 139
+   * - threshold (sub-ADC, 12 bisection steps)
+     - 50
+     - 0.4 to 0.6
+     - 24
+   * - wakeup
+     - 2
+     - 4.1
+     - 8
+   * - stability
+     - 5
+     - 0.2 to 0.8
+     - 2
+   * - noise
+     - 5
+     - under 0.1
+     - 0.2
+
+That is about 410 run-minutes. On 2 cores with two runs at once, where each run is about a third faster than under full load, the projection is about 140 minutes, over the 100 minutes that the plan allows and over the 120-minute CI limit. The stage bench dominates. Alone on an idle core it took 33 minutes at tt, most of it in 1,500 transistors of switch drivers, boot switches and sequencer cells stepping through every clock edge. Cutting it is the first item of the next issue, and the 8-core machine keeps CI within its limit until then.

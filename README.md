@@ -17,7 +17,25 @@ enkstage is the 1.5-bit first stage of a 10-bit, 20 MS/s pipelined ADC in SKY130
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) and from one run: `.ci/run` on commit 80329e7 in a fresh clone on 2026-12-20, which ran `signoff run signoff/enkstage.toml` over the five corners of the locked limits. A row that is not met stands in signoff/pending.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| function_tt, levels of 16 not converted at tt | 0 | 0 | met |
+| function, every corner | 0 | 0 at tt, 1 at ff_cold, 2 at ff_hot, 11 at ss_hot, 13 at ss_cold | not met |
+| residue, input-referred | ≤ 0.78 mV | 0.54 mV at tt, 1.57 mV at ff_cold, 2.12 mV at ff_hot, 6.43 mV at ss_hot, 67.5 mV at ss_cold | not met |
+| gain_error, mean ± 3σ over 30 samples at tt | ±0.1 % | mean +0.065 %, σ 0.039 %, so +0.18 % at 3σ | not met |
+| threshold, worst over corners and 10 samples each | ≤ 80 mV | 17.2 mV | met |
+| pm_coarse | ≥ 55° | 54.8° tt, 58.2° ss_hot, 51.4° ss_cold, 60.5° ff_hot, 50.9° ff_cold | not met |
+| pm_fine | ≥ 55° | 92.6° to 99.2° | met |
+| pm_cmfb_coarse | ≥ 45° | 46.6° (ff_cold) to 64.5° | met |
+| pm_cmfb_fine | ≥ 45° | 53.1° (ff_hot) to 61.5° | met |
+| power at 20 MS/s, tt | ≤ 2.0 mW | 1.09 mW | met |
+| wakeup_coarse, 3 ns after en | ≤ 10 mV | 35.5 mV ss_hot, 1.4 mV ss_cold | not met |
+| wakeup_fine, 3 ns after en | ≤ 10 mV | 2.4 mV ss_hot, 7.8 mV ss_cold | met |
+| noise (stretch), estimate from .noise plus kT/C | ≤ 0.35 mV | 0.22 mV tt, 0.33 mV ss_hot, 10.3 mV ss_cold | printed |
+
+The smallest phase gap measured by the stage bench was 0.41 ns at tt, 0.32 ns at ff_cold and 0.56 ns at ss_cold. The stage works at typical and misses the residue limit at every other corner. At ss_cold the coarse MDAC leaves too large a residual for the fine MDAC, and the noise bench's estimate there is not trusted yet.
 
 ## Ports
 

@@ -69,3 +69,15 @@ The CS top-plate switch was driven by a nor2_2 into about 0.4 pF of lvt gate and
 ## Coarse clamps racing the vc sampling switches
 
 With the next stage's input switches and CS's bottom-plate switches opening on phi2a, the coarse clamps (released by run_c, which falls with phi2a) pulled vc by about 0.25 V while those boot switches were still turning off. With the top plates already floating, the top-plate parasitics turned that step into a differential error of 4 to 7 mV on the held vc, and the gain bench read a stage gain error of -1.4 % at tt. Every switch that samples vc now opens on phi2ae, one gap before the clamps, with the top-plate switches opening first.
+
+## Boot switches pulling vc as they turn off
+
+Three boot switches per side have their in terminal on vc (CS's two halves and the next stage's input), and all open on phi2ae. In the first cell, boot_bot was reset to ground while M2, whose gate was the still-high switch gate, connected in to boot_bot, so each switch drew 55 to 145 fC from in. The coarse output fell from 1.06 V to 0.41 V within 0.3 ns, while the switches were still turning off, and the held samples of vc moved by several mV. Swapping in and out made it worse. M2 is now gated by a light tracking node that falls before boot_bot is reset, which cut the charge to 15 to 26 fC. Two devices of the cell now reach 2.06 and 2.14 V across drain and source at ff, which `make stress` must report.
+
+## Coarse reset level sagging behind the bias buffer
+
+Each coarse summing-node reset switch draws about 0.5 pC from vcmi_c as it closes. Behind the bias cell's buffer this averaged 10 uA at ss_cold, the reset level fell from 0.98 V to 0.79 V, the first stage's tail lost its headroom, and the output common mode ended phi2a at 0.83 V. A local 4 pF reservoir on vcmi_c in mdac_coarse brought the level to 0.86 V at ss_cold and the wake-up error there from 38 mV to 9.9 mV.
+
+## Stability bench with an optimistic switch model
+
+The coarse stability bench first modelled each closed boot switch by a pass device half as wide as the cell's own, which gave pm_coarse 57.0 deg at tt. With the cell's own 24 um pass device the margin is 54.8 deg, under the 55 deg limit.
