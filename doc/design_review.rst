@@ -81,7 +81,7 @@ The plan was reviewed before design work by reading it against the specification
      - Bisection with alterparam re-evaluates the kit's mismatch at every step, so each step tests another comparator.
      - Hides threshold misses
      - The threshold bench changes only the input source with ``alter`` inside one run, so one draw answers every step.
-     - Threshold bench.
+     - Threshold bench. Shown once in a scratch run with the mismatch models: a comparator input device's delvto printed the same value at every step of the search, for each of ten seeds.
 
 CPU time
 --------

@@ -3,19 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set passed 0
-set failed 0
-
-proc check {name condition detail} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name ($detail)"
-    }
-}
+source [file join $root tests check.tcl]
 
 # Join continuation lines and drop comments
 proc cards {path} {
@@ -85,5 +73,4 @@ foreach path [lsort $netlists] {
     check "$path keeps the rules" {[llength $found] == 0} [join $found "; "]
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary

@@ -4,19 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts residue.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition detail} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name ($detail)"
-    }
-}
+source [file join $root tests check.tcl]
 
 # Piecewise-linear value with 100 ps edges at the given times
 proc level_at {time edges initial} {
@@ -152,5 +140,4 @@ check "script exits non-zero on a missing file" \
     {[catch {exec tclsh [file join $root scripts residue.tcl] $scratch/none.dat 2>@1}]} "exit 0"
 
 file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary

@@ -3,8 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set passed 0
-set failed 0
+source [file join $root tests check.tcl]
 
 proc expect_stop {name command pattern} {
     global passed failed
@@ -29,5 +28,4 @@ expect_stop "empty kit root stops the build" [list make -s tools PDK_ROOT=/nonex
 expect_stop "missing xschem stops the build" [list env PATH=/usr/bin:/bin make -s tools] {missing: xschem}
 expect_stop "missing xschem stops a netlist" [list env PATH=/usr/bin:/bin make -s -B build/netlist/bias.spice] {missing: xschem}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary

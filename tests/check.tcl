@@ -1,0 +1,21 @@
+# Test counters and checks
+
+set passed 0
+set failed 0
+
+proc check {name condition detail} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+        puts "pass: $name"
+    } else {
+        incr failed
+        puts "FAIL: $name ($detail)"
+    }
+}
+
+proc summary {} {
+    global passed failed
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
