@@ -1,13 +1,6 @@
 subadc threshold search
 
-.param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include "$ROOT/build/netlist/boot_switch.spice"
-.include "$ROOT/build/netlist/comparator.spice"
 .include "$ROOT/spice/subadc.spice"
-.temp 27
-.option num_threads=1
 
 * supplies
 vdda vdda 0 {vdd}

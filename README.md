@@ -17,7 +17,7 @@ enkstage is the 1.5-bit first stage of a 10-bit, 20 MS/s pipelined ADC in SKY130
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run: `.ci/run` on commit 80329e7 in a fresh clone on 2026-12-20, which ran `signoff run signoff/enkstage.toml` over the five corners of the locked limits. A row that is not met stands in signoff/pending.
+Every figure below comes from the schematic (no layout is drawn yet) and from one run: `.ci/run` on commit 80329e7 in a fresh clone on 2026-12-20, which ran `signoff run signoff/enkstage.toml` over the five corners of the locked limits. A row that is not met stands in signoff/pending. In that run the threshold bench still set its own temperature, so only its tt runs counted. The threshold figure below comes from `signoff sim signoff/enkstage.toml threshold --corner C` at each of the five corners after that fix, 10 samples each.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -25,7 +25,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and from on
 | function, every corner | 0 | 0 at tt, 1 at ff_cold, 2 at ff_hot, 11 at ss_hot, 13 at ss_cold | not met |
 | residue, input-referred | ≤ 0.78 mV | 0.54 mV at tt, 1.57 mV at ff_cold, 2.12 mV at ff_hot, 6.43 mV at ss_hot, 67.5 mV at ss_cold | not met |
 | gain_error, mean ± 3σ over 30 samples at tt | ±0.1 % | mean +0.065 %, σ 0.039 %, so +0.18 % at 3σ | not met |
-| threshold, worst over corners and 10 samples each | ≤ 80 mV | 17.2 mV | met |
+| threshold, worst over corners and 10 samples each | ≤ 80 mV | 20.3 mV (ff_cold) | met |
 | pm_coarse | ≥ 55° | 54.8° tt, 58.2° ss_hot, 51.4° ss_cold, 60.5° ff_hot, 50.9° ff_cold | not met |
 | pm_fine | ≥ 55° | 92.6° to 99.2° | met |
 | pm_cmfb_coarse | ≥ 45° | 46.6° (ff_cold) to 64.5° | met |

@@ -81,3 +81,7 @@ Each coarse summing-node reset switch draws about 0.5 pC from vcmi_c as it close
 ## Stability bench with an optimistic switch model
 
 The coarse stability bench first modelled each closed boot switch by a pass device half as wide as the cell's own, which gave pm_coarse 57.0 deg at tt. With the cell's own 24 um pass device the margin is 54.8 deg, under the 55 deg limit.
+
+## Threshold bench fixed at 27 C
+
+The threshold bench kept the `.temp 27` and model lines of its standalone version, so in the first whole CI run 40 of its 50 runs were refused for running at the wrong temperature. The deck now takes its corner, temperature and cells from the run, and the row reads 14 to 20 mV at every corner.
