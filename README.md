@@ -33,6 +33,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and from on
 | power at 20 MS/s, tt | ≤ 2.0 mW | 1.09 mW | met |
 | wakeup_coarse, 3 ns after en | ≤ 10 mV | 35.5 mV ss_hot, 1.4 mV ss_cold | not met |
 | wakeup_fine, 3 ns after en | ≤ 10 mV | 2.4 mV ss_hot, 7.8 mV ss_cold | met |
+| residue_30m (stretch), 30 MS/s at tt | ≤ 0.78 mV | 16.9 mV | printed |
 | noise (stretch), estimate from .noise plus kT/C | ≤ 0.35 mV | 0.22 mV tt, 0.33 mV ss_hot, 10.3 mV ss_cold | printed |
 
 The smallest phase gap measured by the stage bench was 0.41 ns at tt, 0.32 ns at ff_cold and 0.56 ns at ss_cold. The stage works at typical and misses the residue limit at every other corner. The causes at the other corners have not been analysed yet, and neither has the noise estimate of 10.3 mV at ss_cold, which is far above the other corners.
