@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading it against the specification
 CPU time
 --------
 
-The first whole CI run (commit 80329e7, `.ci/run` in a fresh clone, 8 cores, eight ngspice runs at once) took about 70 minutes, of which the build and `make check` took under one minute. The wall time of each bench run, with the machine fully loaded, was:
+The first whole CI run (commit 80329e7, `.ci/run` in a fresh clone, 8 cores, eight ngspice runs at once) took 5196 s (87 minutes), of which the build and `make check` took under one minute. The wall time of each bench run, with the machine fully loaded, was:
 
 .. list-table::
    :header-rows: 1
