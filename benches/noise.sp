@@ -1,5 +1,9 @@
 enkstage fine MDAC noise in phi2b, an estimate
 
+.subckt closed_switch a b gate
+xpass a gate b 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 as=5.22 ad=3.48 ps=37.74 pd=25.16
+.ends
+
 
 * Supplies and references
 vdda vdda 0 {vdd}
@@ -26,20 +30,24 @@ voff off 0 0
 * Fine core in phi2b, D = 0
 xcore vfp_amp vfn_amp c1a_p c1b_p c2_p csa_p csb_p c1a_n c1b_n c2_n csa_n csb_n reset_b on off
 + on off on off vcm vsum ib vdda vss fine_core
-xdac_c1a_p c1a_p off vrefp vdda sky130_fd_pr__pfet_01v8 l=0.15 w=50 as=14.5 ad=14.5 ps=100.58 pd=100.58
-xdac_c1b_p c1b_p on vrefn vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xdac_c1a_n c1a_n on vrefn vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xdac_c1b_n c1b_n off vrefp vdda sky130_fd_pr__pfet_01v8 l=0.15 w=50 as=14.5 ad=14.5 ps=100.58 pd=100.58
+xdac_c1a_p c1a_p off input_c1a_p vdda sky130_fd_pr__pfet_01v8 l=0.15 w=50 as=14.5 ad=14.5 ps=100.58 pd=100.58
+xdac_c1b_p c1b_p on input_c1b_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xdac_c1a_n c1a_n on input_c1a_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xdac_c1b_n c1b_n off input_c1b_n vdda sky130_fd_pr__pfet_01v8 l=0.15 w=50 as=14.5 ad=14.5 ps=100.58 pd=100.58
 xfixed_a_p csa_p off vrefp vdda sky130_fd_pr__pfet_01v8 l=0.15 w=50 as=14.5 ad=14.5 ps=100.58 pd=100.58
 xfixed_b_p csb_p on vrefn vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xfixed_a_n csa_n off vrefp vdda sky130_fd_pr__pfet_01v8 l=0.15 w=50 as=14.5 ad=14.5 ps=100.58 pd=100.58
 xfixed_b_n csb_n on vrefn vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xflip_p vfp c2_p on vdda vss boot_switch
-xflip_n vfn c2_n on vdda vss boot_switch
+
+* A boot switch keeps no boost at an operating point, so each closed one is its pass
+* device with the gate held at the boosted level that it reaches in phi2b.
+vboost boost 0 {0.9 + vdd}
+xflip_p input_c2_p c2_p boost closed_switch
+xflip_n input_c2_n c2_n boost closed_switch
 
 * Next stage vf pair
-xnext_p vfp next_p on vdda vss boot_switch
-xnext_n vfn next_n on vdda vss boot_switch
+xnext_p vfp next_p boost closed_switch
+xnext_n vfn next_n boost closed_switch
 xnext_p1 next_p vcm sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1
 xnext_p2 next_p vcm sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1
 xnext_p3 next_p vcm sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1
@@ -48,6 +56,16 @@ xnext_n1 next_n vcm sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1
 xnext_n2 next_n vcm sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1
 xnext_n3 next_n vcm sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1
 xnext_n4 next_n vcm sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1
+
+* Sampled input as a source in series with each sampling capacitor
+* In phi1 every bottom plate of C1F and C2F follows the input, so its held charge
+* acts as -vin in series with that plate in phi2b, and vf should be 2 vin.
+vinput_c1a_p input_c1a_p vrefp dc 0 ac -0.5
+vinput_c1b_p input_c1b_p vrefn dc 0 ac -0.5
+vinput_c2_p input_c2_p vfp dc 0 ac -0.5
+vinput_c1a_n input_c1a_n vrefn dc 0 ac 0.5
+vinput_c1b_n input_c1b_n vrefp dc 0 ac 0.5
+vinput_c2_n input_c2_n vfn dc 0 ac 0.5
 
 * Output noise source for .noise
 vout_p vfp_amp vfp 0
@@ -63,6 +81,13 @@ rtemperature temperature 0 1meg
 set num_threads=1
 op
 let kelvin = 273.15 + v(temperature)
+
+* check the closed-loop gain from the sampled input
+ac dec 10 10k 10meg
+let gain_magnitude = mag(v(vfp) - v(vfn))
+meas ac noise_gain_from_input find gain_magnitude at=100k
+
+* output noise, referred to the input by the gain of 2
 noise v(vfp,vfn) vnoise_in dec 20 1k 10g
 setplot noise2
 let opamp_input_mv = onoise_total / 2 * 1000
