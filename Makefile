@@ -8,10 +8,13 @@ BUILD := build
 LEAVES := boot_switch comparator ota_coarse fine_core bias
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 CONFIG := signoff/enkstage.toml
+CORNERS ?= tt ss_hot ss_cold ff_hot ff_cold
+SAMPLES ?= 10
+JOBS ?= 3
 TMPDIR ?= /tmp
 export TMPDIR
 
-.PHONY: all build netlist synth tools typ switches check clean
+.PHONY: all build netlist synth tools typ corners mc stress switches check clean
 
 all: build
 
@@ -48,6 +51,25 @@ $(BUILD)/seq/seq.cdl: $(BUILD)/seq/seq.v scripts/cdl.tcl
 typ: build
 	signoff sim $(CONFIG) stage --corner tt
 	@cat $(BUILD)/signoff/enkstage.sim.stage/spec/stage/tt/post.log
+
+# Whole stage at each corner, figures per level
+# Each corner takes about half an hour of one core, so JOBS corners run at once.
+corners: build
+	signoff sim $(CONFIG) stage --corner $(shell echo $(CORNERS) | tr ' ' ,) -j $(JOBS) --out $(BUILD)/corners
+	@for corner in $(CORNERS); do \
+	  echo "== stage at $$corner"; \
+	  cat $(BUILD)/corners/spec/stage/$$corner/post.log || exit 1; done
+
+# Whole stage at typical over fixed-seed mismatch samples
+mc: build
+	signoff sim $(CONFIG) stage --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(BUILD)/mc
+	@for folder in $(BUILD)/mc/spec/stage/tt_sample_*; do \
+	  echo "== stage at tt, $$(basename $$folder)"; \
+	  grep -E '^(residue_err_mv|wrong_levels|power_mw|min_gap_ns) =' $$folder/post.log || exit 1; done
+
+# Peak voltages across each boot switch device at +-1.0 V inputs, fast corners
+stress: build
+	@tclsh scripts/stress.tcl ff_cold ff_hot
 
 # Switch on-resistance over the signal range at ss_cold
 switches: build

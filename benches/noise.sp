@@ -67,6 +67,9 @@ vinput_c1a_n input_c1a_n vrefn dc 0 ac 0.5
 vinput_c1b_n input_c1b_n vrefp dc 0 ac 0.5
 vinput_c2_n input_c2_n vfn dc 0 ac 0.5
 
+* ngspice refuses .noise under KLU, which the run options select
+.option sparse
+
 * Output noise source for .noise
 vout_p vfp_amp vfp 0
 vout_n vfn_amp vfn 0

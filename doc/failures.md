@@ -85,3 +85,7 @@ The coarse stability bench first modelled each closed boot switch by a pass devi
 ## Threshold bench fixed at 27 C
 
 The threshold bench kept the `.temp 27` and model lines of its standalone version, so in the first whole CI run 40 of its 50 runs were refused for running at the wrong temperature. The deck now takes its corner, temperature and cells from the run, and the row reads 14 to 20 mV at every corner.
+
+## Noise bench: boot switches without boost
+
+The noise bench closed the flip and next-stage boot switches by their `on` input at an operating point, where a boot switch holds no boost. At ss_cold their pass devices barely conducted, so the fine loop was nearly open and the estimate read 10.3 mV (0.22 mV at tt). Each closed boot switch is now its pass device with the gate at vdd + 0.9 V, as in the stability bench, and the bench prints the closed-loop gain from the sampled input, which must be 2. With that change `signoff sim signoff/enkstage.toml noise` read 0.163 mV at tt and 0.144 mV at ss_cold, with a gain of 1.985 to 1.994 at every corner.
