@@ -14,7 +14,7 @@ JOBS ?= 3
 TMPDIR ?= /tmp
 export TMPDIR
 
-.PHONY: all build netlist synth tools typ corners mc stress switches check clean
+.PHONY: all build netlist synth tools typ corners mc switches check clean
 
 all: build
 
@@ -66,10 +66,6 @@ mc: build
 	@for folder in $(BUILD)/mc/spec/stage/tt_sample_*; do \
 	  echo "== stage at tt, $$(basename $$folder)"; \
 	  grep -E '^(residue_err_mv|wrong_levels|power_mw|min_gap_ns) =' $$folder/post.log || exit 1; done
-
-# Peak voltages across each boot switch device at +-1.0 V inputs, fast corners
-stress: build
-	@tclsh scripts/stress.tcl ff_cold ff_hot
 
 # Switch on-resistance over the signal range at ss_cold
 switches: build
