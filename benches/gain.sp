@@ -106,5 +106,6 @@ let i_vddd = i(vddd)
 set wr_singlescale
 set wr_vecnames
 wrdata stage.dat vinp vinn vchp vchn vfhp vfhn v(d_hi) v(d_lo) v(phi1) v(phi1e) v(phi2a) v(phi2ae) v(phi2b) v(phi2be) v(vdda) v(vddd) i_vdda i_vddd
+quit
 .endc
 .end

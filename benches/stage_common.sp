@@ -128,4 +128,5 @@ let i_vddd = i(vddd)
 set wr_singlescale
 set wr_vecnames
 wrdata stage.dat vinp vinn vchp vchn vfhp vfhn v(d_hi) v(d_lo) phi1 phi1e phi2a phi2ae phi2b phi2be v(vdda) v(vddd) i_vdda i_vddd
+quit
 .endc
