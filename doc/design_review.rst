@@ -82,46 +82,326 @@ The plan was reviewed before design work by reading it against the specification
      - Hides threshold misses
      - The threshold bench changes only the input source with ``alter`` inside one run, so one draw answers every step.
      - Threshold bench. Shown once in a scratch run with the mismatch models: a comparator input device's delvto printed the same value at every step of the search, for each of ten seeds.
+   * - T5
+     - At reltol = 1e-3 single residues moved by up to 1 mV input-referred against 1e-4, and nothing showed how far 1e-4 was from a converged answer.
+     - Every residue and gain figure
+     - A convergence run at reltol = 1e-5 with tighter abstol, vntol and chgtol. The stage and gain benches run at reltol = 3e-5.
+     - The recorded runs under Simulator tolerance below.
+   * - T6
+     - CI took 87 minutes on 8 cores, and a CI machine may have 2.
+     - Blocks every landing once the model's runs are added
+     - KLU for every transient and AC run, the sparse solver kept for .noise. See CPU time below for what remains.
+     - The CPU-time table below, with the projection to 2 cores.
+   * - T7
+     - The noise bench closed its boot switches by their ``on`` input at an operating point, where they hold no boost, so it read 10.3 mV at ss_cold.
+     - Hides or invents the noise figure
+     - Each closed boot switch is its pass device with the gate at vdd + 0.9 V, as in the stability bench. The sampled input is a source in series with each C1F and C2F plate, and the bench prints the closed-loop gain from it.
+     - Noise bench at every corner, with ``noise_gain_from_input`` (must be 2).
+
+Simulator tolerance
+-------------------
+
+The residue and gain figures depend on the transient tolerance, because the switches' charge and the opamps' settling are integrated to well under a millivolt. Each tolerance below was checked against a reference run at reltol = 1e-5, abstol = 1e-13, vntol = 1e-7 and chgtol = 1e-16. A tolerance is accepted where every residue stays within 0.05 mV input-referred of the reference and the gain within 0.005 %.
+
+The gain bench was used for the survey, at tt and mismatch sample 1 (seed 1). Its deck is the one that ``signoff sim signoff/enkstage.toml gain --corner tt`` wrote on commit d2a954b. Each variant changes only the deck's ``.option`` line (and ``.tran`` for the maximum step), and runs in a copy of that run folder with the run's ``.spiceinit``:
+
+.. code-block:: sh
+
+   ngspice -b run.sp
+   tclsh scripts/residue.tcl -gain stage.dat
+
+Both measured levels are ±150 mV. The residue change is input-referred, against the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - gain_err_pct
+     - Gain change (%)
+     - Residue change at +150 / −150 mV (mV)
+     - CPU (s)
+     - Time points
+   * - reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-16 (reference)
+     - 0.09152
+     - 0
+     - 0 / 0
+     - 658
+     - 26585
+   * - reltol=1e-3
+     - 0.12438
+     - +0.0329
+     - −0.030 / −0.129
+     - 67
+     - 2512
+   * - reltol=1e-4 (the first cut)
+     - 0.09768
+     - +0.0062
+     - −0.014 / −0.033
+     - 110
+     - 4292
+   * - reltol=1e-4 klu
+     - 0.09772
+     - +0.0062
+     - −0.015 / −0.034
+     - 90
+     - 4273
+   * - reltol=1e-4 klu, maximum step 500 ps
+     - 0.10094
+     - +0.0094
+     - −0.010 / −0.039
+     - 73
+     - 3310
+   * - reltol=1e-4 klu bypass=1
+     - 0.10419
+     - +0.0127
+     - −0.001 / −0.039
+     - 46
+     - 4279
+   * - reltol=5e-5 klu
+     - 0.09496
+     - +0.0034
+     - 0.000 / −0.011
+     - 111
+     - 5208
+   * - reltol=3e-5 klu (chosen)
+     - 0.09258
+     - +0.0011
+     - −0.002 / −0.005
+     - 142
+     - 6003
+   * - reltol=3e-5 klu, maximum step 500 ps
+     - 0.09567
+     - +0.0042
+     - 0.000 / −0.012
+     - 134
+     - 5051
+   * - reltol=3e-5 klu method=trap
+     - 0.09252
+     - +0.0010
+     - −0.001 / −0.004
+     - 133
+     - 4636
+   * - reltol=1e-4 klu method=trap
+     - 0.09112
+     - −0.0004
+     - +0.014 / +0.015
+     - 89
+     - 3431
+   * - reltol=5e-5 klu method=trap
+     - 0.09098
+     - −0.0005
+     - −0.001 / +0.001
+     - 100
+     - 4059
+   * - reltol=3e-5 klu itl4=40
+     - 0.09258
+     - +0.0011
+     - −0.002 / −0.005
+     - 129
+     - 6003
+   * - reltol=3e-5 trtol=23.3 klu
+     - 0.09449
+     - +0.0030
+     - −0.015 / −0.024
+     - 119
+     - 4269
+   * - reltol=3e-5 klu bypass=1
+     - 0.09626
+     - +0.0047
+     - +0.004 / −0.010
+     - 106
+     - 6012
+   * - reltol=1e-5 (as the reference) klu bypass=1
+     - 0.09389
+     - +0.0024
+     - +0.005 / −0.002
+     - 423
+     - 26847
+
+The gain error falls about in proportion to reltol, so the reference itself is estimated to sit about 0.0007 % from a converged answer. At the first cut's 1e-4 the gain moves by 0.0062 %, which is more than allowed. The stage and gain benches therefore set reltol = 3e-5 in their decks, which leaves the gain 0.0011 % from the reference. reltol = 5e-5 also meets the bound, with 0.0016 % to spare, and would save about a fifth of the CPU time. Device bypass and a 500 ps maximum step are faster but move the gain by more than the reference's margin allows, and trtol cannot be traded for reltol. On the gain bench the trapezoidal rule gives the reference's answer even at 5e-5, but on the stage bench, which runs with a 500 ps maximum step, it moves residues by up to 0.07 mV (below). KLU changes no figure by more than 0.0001 %.
+
+The stage bench was run in the same way at tt from the deck that ``signoff sim signoff/enkstage.toml stage --corner tt`` wrote on commit d2a954b (post-processed by ``tclsh scripts/residue.tcl stage.dat``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - residue_err_mv
+     - Largest residue change (mV)
+     - power_mw
+     - min_gap_ns
+     - CPU (s)
+   * - reltol=1e-4 (the first cut)
+     - 0.5373
+     - reference for the change
+     - 1.0899
+     - 0.4091
+     - 1263
+   * - reltol=3e-5 klu (this commit)
+     - 0.5507
+     - 0.015 (levels 0, 1, 8 and 9)
+     - 1.0901
+     - 0.4080
+     - 1353
+   * - reltol=5e-5 klu method=trap
+     - 0.6061
+     - 0.070 (level 0) against the gear run at 3e-5
+     - 1.0908
+     - 0.4085
+     - 873
+   * - reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-16 klu
+     - @TIGHT_RES@
+     - @TIGHT_DELTA@
+     - @TIGHT_POWER@
+     - @TIGHT_GAP@
+     - @TIGHT_CPU@
+
+Every level is converted in each run. Between 1e-4 and 3e-5 every residue moves by at most 0.015 mV input-referred and the largest one (level 1, −780 mV) by 0.013 mV, within the 0.05 mV bound.
+
+Noise estimate
+--------------
+
+The noise bench holds the fine MDAC in phi2b at an operating point and adds the sampled kT/C of C1F and C2F to the output noise from ``.noise``, referred to the input by the stage gain of 2. A boot switch holds no boost at an operating point, so each closed one (the flip switches and the next stage's vf switches) is its 24 µm pass device with the gate at vdd + 0.9 V, as in the stability bench. The sampled input is an AC source in series with each bottom plate of C1F and C2F, and the bench prints the closed-loop gain from it at 100 kHz (``noise_gain_from_input``), which must be 2. KLU refuses ``.noise``, so the deck selects the sparse solver.
+
+``signoff sim signoff/enkstage.toml noise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`` on commit ccc6b50 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - noise_gain_from_input
+     - Opamp and switches (mV)
+     - kT/C (mV)
+     - noise_mv
+   * - tt
+     - 1.993
+     - 0.149
+     - 0.064
+     - 0.163
+   * - ss_hot
+     - 1.990
+     - 0.176
+     - 0.074
+     - 0.191
+   * - ss_cold
+     - 1.994
+     - 0.132
+     - 0.057
+     - 0.144
+   * - ff_hot
+     - 1.985
+     - 1.729
+     - 0.074
+     - 1.730
+   * - ff_cold
+     - 1.993
+     - 0.140
+     - 0.057
+     - 0.151
+
+The 10.3 mV that the first cut read at ss_cold came from the unboosted switches. The ff_hot figure is the bench's own: the summing nodes hold their DC level through a reset device at 10 pA, and at 125 C and ff the leakage on those nodes moves that path's corner into the band, so the closed-loop gain is 1.48 at 1 kHz and 0.22 at 100 Hz (a scratch copy of the ff_hot run). Below a few kHz the loop is then open, and the output density reaches 123 µV/√Hz at 1 kHz, against 7.4 µV/√Hz at 10 kHz, which makes up nearly all of the 1.73 mV. The stage resets its summing nodes every conversion, so the open loop below a few kHz belongs to the bench and not to the circuit, but the estimate still integrates from 1 kHz. The row is a stretch row and gates nothing.
 
 CPU time
 --------
 
-The first whole CI run (commit 80329e7, `.ci/run` in a fresh clone, 8 cores, eight ngspice runs at once) took 5196 s (87 minutes), of which the build and `make check` took under one minute. The wall time of each bench run, with the machine fully loaded, was:
+The first whole CI run (commit 80329e7, ``.ci/run`` in a fresh clone, 8 cores, eight ngspice runs at once) took 5196 s (87 minutes). Under that load each run took two to three times its CPU time on an idle core. The table gives the CPU time of one run of each bench at the corner shown, from ``/usr/bin/time``, before (commit d2a954b) and after (this commit) the changes below. The machine ran other jobs at the same time (load 8 to 20 on 8 cores), so each figure is good to about 10 %.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - Minutes each
-     - Run-minutes
-   * - stage (sequencer as transistors, 18 conversions)
+     - Runs per CI
+     - CPU per run before (s)
+     - CPU per run now (s)
+     - CPU per CI now (min)
+   * - stage (sequencer as transistors, 18 conversions), tt
      - 5 corners
-     - 37 to 53
-     - 211
-   * - stage30
-     - 1 (tt)
-     - about 25
-     - 25
-   * - gain (stage_core, 3 conversions)
-     - 30 samples at tt
-     - 4.3 to 5.6
-     - 139
-   * - threshold (sub-ADC, 12 bisection steps)
+     - 1263
+     - 1353
+     - 113
+   * - stage30, tt
+     - 1
+     - not run
+     - 1287
+     - 21
+   * - gain (stage_core, 3 conversions), tt
+     - 30 samples
+     - 110
+     - 138 to 142
+     - 70
+   * - threshold (sub-ADC, 12 bisection steps), tt
      - 50
-     - 0.4 to 0.6
-     - 24
-   * - wakeup
-     - 2
-     - 4.1
+     - 10
      - 8
-   * - stability
-     - 5
-     - 0.2 to 0.8
+     - 7
+   * - wakeup, ss_hot
      - 2
-   * - noise
+     - 103
+     - 77
+     - 3
+   * - stability, tt
      - 5
-     - under 0.1
-     - 0.2
+     - 6
+     - 5
+     - 0.5
+   * - noise, tt
+     - 5
+     - 1
+     - 1
+     - 0.1
+   * - model's own stage runs (later), at tt, ss_hot and ss_cold
+     - 3
+     - 
+     - 1353 (as stage)
+     - 68
+   * - sndr (later, model only)
+     - 2
+     - 
+     - not built
+     - about 5
 
-That is about 410 run-minutes. On 2 cores with two runs at once, where each run is about a third faster than under full load, the projection is about 140 minutes, over the 100 minutes that the plan allows and over the 120-minute CI limit. The stage bench dominates. Alone on an idle core it took 33 minutes at tt, most of it in 1,500 transistors of switch drivers, boot switches and sequencer cells stepping through every clock edge. Cutting it is the first item of the next issue, and the 8-core machine keeps CI within its limit until then.
+The stage figures come from the scratch runs of the previous section. The stage30, gain, threshold, wakeup, stability and noise figures come from ``signoff sim signoff/enkstage.toml BENCH --corner C`` (``--samples 2 -j 1`` for gain and threshold), with the old figures from the same command on a copy of the configuration without ``klu``.
+
+Counting the later runs, CI needs about 290 CPU-minutes, against about 215 without them. On 2 cores with two runs at once that is about 145 minutes, over the 100-minute aim and the 120-minute limit. On 8 cores, with runs taking two to three times their CPU time under full load, it is about 75 to 110 minutes, set by the slow-corner stage runs, which start with the others and take about 45 minutes each. The aims are not met yet.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+In the stage bench at reltol = 1e-4, 75 % of the time went into loading the devices and 22 % into factoring and solving the matrix, over 26,441 time points of which 6,717 (25 %) were rejected, about four Newton iterations each. KLU cuts the matrix time per time point by three quarters, which pays for the tighter reltol (43,136 time points at 3e-5) and no more. The time points gather where the phases change: each conversion takes about 1,100, of which about 800 fall in the three phase changes (10 to 20 ps steps for 2 to 3 ns each), about 190 on the five clock edges that change no phase, and about 100 in the quiet parts, where the 500 ps maximum step holds. The gain bench shows the same pattern with a 100 ps maximum step, so a third of its time points are set by that step, and raising it to 500 ps moves the gain by 0.004 % (see above).
+
+A third-difference estimate of the truncation error on every node of the gain bench (a scratch run at 1e-4 with every node saved) names no single node that sets the step. In the phi1 to phi2a change the most frequent were the bias cell's mirror_f, the coarse opamp's cms and tail2, the phase and enable nets and the kit buffers' inner nodes. In the later changes they were the boot switches' boot_bot, bot_reset and gate_low, the fine opamp's enables and dump node, and cs_connect_b.
+
+The stage bench holds 1,559 MOS devices, the gain bench 1,234. The 32 boot switches hold 608 of them, 19 each, and most of their fast inner nodes. Every device bears on a figure: the bench's clock and phase buffers give real edges, the next stage's switches and capacitors are the load and hold the residue, and the comparators' outputs give D. The decks save only the vectors that the post-processor reads.
+
+What was tried
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Effect
+     - Kept
+   * - KLU (``klu`` in [spice] options, ``.option sparse`` in the noise bench, which KLU refuses)
+     - 19 % less CPU on the gain bench, 25 % on the wakeup bench, no figure changed (stability and threshold identical, gain 0.0001 %)
+     - yes
+   * - reltol = 3e-5 in the stage and gain benches
+     - required by the tolerance runs, 30 % more CPU than 1e-4 without KLU
+     - yes
+   * - ``quit`` at the end of the control blocks
+     - no change, because ngspice notes that the simulation ran from the control section and runs the deck's ``.tran`` only once
+     - yes
+   * - device bypass, 500 ps maximum step in the gain bench, trtol
+     - faster, but move the gain by more than 0.005 %
+     - no
+   * - ``itl4=40``
+     - no change in iterations or time points, so every rejected time point is rejected on truncation error, not on Newton convergence
+     - no
+   * - trapezoidal integration
+     - on the gain bench at 5e-5, 30 % less CPU and the gain within 0.0005 % of the reference; on the stage bench at 5e-5, 35 % less CPU (873 s), but residues up to 0.07 mV from the gear run at 3e-5, in a pattern that follows the input as a gain error does
+     - no, the stage moves by more than 0.05 mV
+   * - reltol = 5e-5
+     - 22 % less CPU on the gain bench, gain within 0.0034 % of the reference
+     - no, the margin is small, and it would still leave CI over its aim
+
+The remaining cut has to come from the circuit's device count and edges. A boot switch drives its pass device with 18 devices of logic and boost, so the boot switches hold 39 % of the stage's MOS devices and many of the nodes that set the step in the phase changes. Sharing the turn-off logic of the switches on one phase, or a lighter cell where a switch's terminals stay near a rail, is a change to the leaf cells and is left to their owners.
