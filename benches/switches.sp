@@ -43,14 +43,14 @@ xcs_bottom level vdd cs_bottom_out 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=1
 + as=5.8 ad=5.8 ps=40.58 pd=40.58
 vcs_bottom cs_bottom_out level_out 0
 
-* fine summing-node reset, CS top-plate reset and CS connect, lvt with body at vdda
-xfine_reset level 0 fine_reset_out vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=20 nf=2
-+ as=5.8 ad=2.9 ps=41.16 pd=20.58
+* fine summing-node reset, CS top-plate reset and CS connect, lvt in an n-well at vcmi_f
+xfine_reset level 0 fine_reset_out level sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=4
++ as=8.7 ad=5.8 ps=61.74 pd=41.16
 vfine_reset fine_reset_out level_out 0
-xcs_reset level 0 cs_reset_out vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=60 nf=6
+xcs_reset level 0 cs_reset_out level sky130_fd_pr__pfet_01v8_lvt l=0.35 w=60 nf=6
 + as=11.6 ad=8.7 ps=82.32 pd=61.74
 vcs_reset cs_reset_out level_out 0
-xcs_connect level 0 cs_connect_out vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=4
+xcs_connect level 0 cs_connect_out level sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=4
 + as=8.7 ad=5.8 ps=61.74 pd=41.16
 vcs_connect cs_connect_out level_out 0
 
@@ -108,6 +108,7 @@ while index < 18
 end
 
 * sweep the static switches in 10 mV steps
+save all @m.xfine_reset.msky130_fd_pr__pfet_01v8_lvt[vth]
 dc vlevel 0 1.71 0.01
 let points = length(v(level))
 if points < 172
@@ -128,13 +129,14 @@ let r_fine_cm_clamp = 0.01 / abs(i(vfine_cm_clamp))
 let r_fine_out_clamp = 0.01 / abs(i(vfine_out_clamp))
 
 * worst case over each type's own range, 1 mV guard on the window edges
-* References sit at 0.5 and 1.3 V +-0.1 V. vcmi_f is 1.11 to 1.23 V over supply, the fine
-* summing node about 1.05 V in phi2b. The coarse bias clamps hold vxref and ib near 0.54 V
-* and vbn near 0.87 V at ss_cold, and the fine CMFB clamp holds vload at 0.47 to 0.73 V.
+* References sit at 0.5 and 1.3 V +-0.1 V. The bias cell puts vcmi_f at 0.94 V (ff_hot) to
+* 1.09 V (ss_cold), and the fine summing nodes sit 15 to 40 mV below it in phi2b. The coarse
+* bias clamps hold vxref and ib near 0.54 V and vbn near 0.87 V at ss_cold, and the fine
+* CMFB clamp holds vload at 0.47 to 0.73 V.
 let at_vrefn = (level_dc ge 0.399) * (level_dc le 0.601)
 let at_vrefp = (level_dc ge 1.199) * (level_dc le 1.401)
-let at_vcmi_f = (level_dc ge 1.109) * (level_dc le 1.231)
-let at_sum_f = (level_dc ge 0.949) * (level_dc le 1.151)
+let at_vcmi_f = (level_dc ge 0.929) * (level_dc le 1.101)
+let at_sum_f = (level_dc ge 0.889) * (level_dc le 1.101)
 let at_coarse_bias = (level_dc ge 0.499) * (level_dc le 0.901)
 let at_vload = (level_dc ge 0.449) * (level_dc le 0.751)
 let at_vcm = (level_dc ge 0.849) * (level_dc le 0.951)
@@ -150,6 +152,11 @@ let ron_cmp_tg_max = vecmax(r_cmp_tg * (at_vrefn + at_vrefp))
 let ron_coarse_clamp_max = vecmax(r_coarse_clamp * at_coarse_bias)
 let ron_fine_cm_clamp_max = vecmax(r_fine_cm_clamp * at_vload)
 let ron_fine_out_clamp_max = vecmax(r_fine_out_clamp * at_vcm)
+
+* overdrive of the fine reset switch at the level that the bias cell gives at ss_cold
+let at_vcmi_f_ss_cold = (level_dc ge 1.079) * (level_dc le 1.101)
+let overdrive_fine_reset = level_dc - abs(@m.xfine_reset.msky130_fd_pr__pfet_01v8_lvt[vth])
+let overdrive_fine_reset_min = -vecmax(-overdrive_fine_reset * at_vcmi_f_ss_cold - 9 * (1 - at_vcmi_f_ss_cold))
 
 * print the sweep table every 100 mV
 echo
@@ -193,6 +200,7 @@ echo ron_cmp_tg_max = $&ron_cmp_tg_max
 echo ron_coarse_clamp_max = $&ron_coarse_clamp_max
 echo ron_fine_cm_clamp_max = $&ron_fine_cm_clamp_max
 echo ron_fine_out_clamp_max = $&ron_fine_out_clamp_max
+echo overdrive_fine_reset_min = $&overdrive_fine_reset_min
 echo ron_bad_measures = $&bad_measures
 quit
 .endc

@@ -37,6 +37,7 @@ C {lab_pin.sym} -100 0 0 0 {name=l3 lab=vfp}
 C {lab_pin.sym} -100 20 0 0 {name=l4 lab=vfn}
 C {lab_pin.sym} -100 40 0 0 {name=l5 lab=vcm}
 C {lab_pin.sym} -100 60 0 0 {name=l6 lab=ib}
+C {lab_pin.sym} -100 80 0 0 {name=l165 lab=vcmi_f}
 C {lab_pin.sym} 100 -40 0 0 {name=l7 lab=en}
 C {lab_pin.sym} 100 -20 0 0 {name=l8 lab=enb}
 C {lab_pin.sym} 100 0 0 0 {name=l9 lab=run}
@@ -45,7 +46,8 @@ C {lab_pin.sym} 100 40 0 0 {name=l11 lab=vdda}
 C {lab_pin.sym} 100 60 0 0 {name=l12 lab=vss}
 T {sum_p drives inn, so vfp is inverting} 60 100 0 0 0.2 0.2 {}
 T {Summing-node switches} 0 180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=SRP L=0.35 W=20 nf=2 mult=1
+T {The six switches share one n-well tied to vcmi_f, not vdda. Without body effect they keep 0.48 V of overdrive at ss_cold.} 0 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=SRP L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -53,9 +55,9 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 350 0 0 {name=l13 lab=sum_p}
 C {lab_pin.sym} -20 320 0 0 {name=l14 lab=reset_b}
 C {lab_pin.sym} 20 290 0 0 {name=l15 lab=vcmi_f}
-C {lab_pin.sym} 20 320 0 0 {name=l16 lab=vdda}
-T {lvt, Ron 500 ohm at 1.2 V at ss_cold} 60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 320 0 0 {name=SRN L=0.35 W=20 nf=2 mult=1
+C {lab_pin.sym} 20 320 0 0 {name=l16 lab=vcmi_f}
+T {lvt, 350 ohm at ss_cold} 60 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 320 0 0 {name=SRN L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -63,7 +65,7 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 350 0 0 {name=l17 lab=sum_n}
 C {lab_pin.sym} 400 320 0 0 {name=l18 lab=reset_b}
 C {lab_pin.sym} 440 290 0 0 {name=l19 lab=vcmi_f}
-C {lab_pin.sym} 440 320 0 0 {name=l20 lab=vdda}
+C {lab_pin.sym} 440 320 0 0 {name=l20 lab=vcmi_f}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 320 0 0 {name=SCRP L=0.35 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -72,8 +74,8 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 350 0 0 {name=l21 lab=cs_top_p}
 C {lab_pin.sym} 820 320 0 0 {name=l22 lab=cs_reset_b}
 C {lab_pin.sym} 860 290 0 0 {name=l23 lab=vcmi_f}
-C {lab_pin.sym} 860 320 0 0 {name=l24 lab=vdda}
-T {Ron 170 ohm, sets the vc sampling lag} 900 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 320 0 0 {name=l24 lab=vcmi_f}
+T {235 ohm at ss_cold, sets the vc sampling lag} 900 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 320 0 0 {name=SCRN L=0.35 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -82,7 +84,7 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 350 0 0 {name=l25 lab=cs_top_n}
 C {lab_pin.sym} 1240 320 0 0 {name=l26 lab=cs_reset_b}
 C {lab_pin.sym} 1280 290 0 0 {name=l27 lab=vcmi_f}
-C {lab_pin.sym} 1280 320 0 0 {name=l28 lab=vdda}
+C {lab_pin.sym} 1280 320 0 0 {name=l28 lab=vcmi_f}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 320 0 0 {name=SCCP L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -91,8 +93,8 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 350 0 0 {name=l29 lab=cs_top_p}
 C {lab_pin.sym} 1660 320 0 0 {name=l30 lab=cs_connect_b}
 C {lab_pin.sym} 1700 290 0 0 {name=l31 lab=sum_p}
-C {lab_pin.sym} 1700 320 0 0 {name=l32 lab=vdda}
-T {in the loop, Ron 250 ohm at 1.1 V} 1740 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 320 0 0 {name=l32 lab=vcmi_f}
+T {in the loop, 410 ohm at ss_cold} 1740 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 320 0 0 {name=SCCN L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -101,7 +103,7 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 350 0 0 {name=l33 lab=cs_top_n}
 C {lab_pin.sym} 2080 320 0 0 {name=l34 lab=cs_connect_b}
 C {lab_pin.sym} 2120 290 0 0 {name=l35 lab=sum_n}
-C {lab_pin.sym} 2120 320 0 0 {name=l36 lab=vdda}
+C {lab_pin.sym} 2120 320 0 0 {name=l36 lab=vcmi_f}
 T {Capacitor array} 0 440 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 580 0 0 {name=C1AP1 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 550 0 0 {name=l37 lab=sum_p}
