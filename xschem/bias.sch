@@ -276,7 +276,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1130 0 0 {name=l166 lab=mirror_f}
-C {lab_pin.sym} 1280 1160 0 0 {name=l167 lab=vcmi_ref}
+C {lab_pin.sym} 1280 1160 0 0 {name=l167 lab=vcmi_ref_f}
 C {lab_pin.sym} 1320 1190 0 0 {name=l168 lab=tail_f}
 C {lab_pin.sym} 1320 1160 0 0 {name=l169 lab=vss}
 T {input pair in weak inversion, 0.3 mS sets 3 kohm out} 1360 1200 0 0 0.2 0.2 {}
@@ -313,3 +313,48 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1260 0 0 {name=CDf model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 2100 1230 0 0 {name=l182 lab=vcmi_f}
 C {lab_pin.sym} 2100 1290 0 0 {name=l183 lab=vss}
 T {3.75 pF, the same role} 2140 1300 0 0 0.2 0.2 {}
+T {Replica level: the fine input device over its tail level} 1300 1480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1620 0 0 {name=MRf0 L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1590 0 0 {name=l301 lab=replica_bias_f}
+C {lab_pin.sym} 1280 1620 0 0 {name=l302 lab=ibias}
+C {lab_pin.sym} 1320 1650 0 0 {name=l303 lab=vss}
+C {lab_pin.sym} 1320 1620 0 0 {name=l304 lab=vss}
+T {10 uA from the reference} 1360 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1620 0 0 {name=MRf1 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1650 0 0 {name=l305 lab=replica_bias_f}
+C {lab_pin.sym} 1680 1620 0 0 {name=l306 lab=replica_bias_f}
+C {lab_pin.sym} 1720 1590 0 0 {name=l307 lab=vdda}
+C {lab_pin.sym} 1720 1620 0 0 {name=l308 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1620 0 0 {name=MRf2 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1650 0 0 {name=l309 lab=vcmi_ref_f}
+C {lab_pin.sym} 2080 1620 0 0 {name=l310 lab=replica_bias_f}
+C {lab_pin.sym} 2120 1590 0 0 {name=l311 lab=vdda}
+C {lab_pin.sym} 2120 1620 0 0 {name=l312 lab=vdda}
+T {10 uA into the replica} 2160 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1880 0 0 {name=MRf3 L=0.2 W=2.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1850 0 0 {name=l313 lab=vcmi_ref_f}
+C {lab_pin.sym} 1280 1880 0 0 {name=l314 lab=vcmi_ref_f}
+C {lab_pin.sym} 1320 1910 0 0 {name=l315 lab=replica_tail_f}
+C {lab_pin.sym} 1320 1880 0 0 {name=l316 lab=vss}
+T {M1 of ota_fine at its own density, so vcmi_f tracks its Vgs} 1360 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 1880 0 0 {name=RRf W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 1850 0 0 {name=l317 lab=replica_tail_f}
+C {lab_pin.sym} 1700 1910 0 0 {name=l318 lab=vss}
+C {lab_pin.sym} 1680 1880 0 0 {name=l319 lab=vss}
+T {tail level of ota_fine, 0.23 V at 10 uA} 1740 1920 0 0 0.2 0.2 {}

@@ -17,7 +17,9 @@ C {ipin.sym} -400 320 0 0 {name=p9 lab=run}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=runb}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=vdda}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=vss}
+C {ipin.sym} -400 480 0 0 {name=p13 lab=vcmi_f}
 T {Bias branches, always on} 0 -80 0 0 0.4 0.4 {}
+T {vcasn follows vcmi_f through replicas of M1 and M3, so M1 keeps about 0.2 V across it at every corner.} 0 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=MB1 L=1 W=11 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -58,7 +60,7 @@ C {lab_pin.sym} 1240 60 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 lab=vdda}
 C {lab_pin.sym} 1280 60 0 0 {name=l16 lab=vdda}
 T {10 uA copy} 1320 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MB5 L=1 W=12 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MB5 L=0.4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -67,12 +69,12 @@ C {lab_pin.sym} 20 290 0 0 {name=l17 lab=vcasn}
 C {lab_pin.sym} -20 320 0 0 {name=l18 lab=vcasn}
 C {lab_pin.sym} 20 350 0 0 {name=l19 lab=nb5}
 C {lab_pin.sym} 20 320 0 0 {name=l20 lab=vss}
-T {diode over a resistor, vcasn 1.39 to 1.43 V} 60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 320 0 0 {name=RB8 W=0.35 L=65 model=res_high_po spiceprefix=X mult=1}
+T {replica of M3 at its density} 60 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 320 0 0 {name=RB8 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 290 0 0 {name=l21 lab=nb5}
-C {lab_pin.sym} 420 350 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 420 350 0 0 {name=l22 lab=replica_tail}
 C {lab_pin.sym} 400 320 0 0 {name=l23 lab=vss}
-T {one Vgs only, so M1 keeps 0.28 V at ff_hot} 480 360 0 0 0.2 0.2 {}
+T {Vds of M1 above its tail, 0.14 V at 10 uA} 480 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 320 0 0 {name=MB6 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -244,7 +246,7 @@ C {lab_pin.sym} 20 1590 0 0 {name=l92 lab=sink}
 C {lab_pin.sym} -20 1620 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 20 1650 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 20 1620 0 0 {name=l95 lab=vss}
-T {50 x MB3, 370 to 460 uA} 60 1660 0 0 0.2 0.2 {}
+T {45 x MB3, 340 to 400 uA} 60 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1620 0 0 {name=MS1 L=0.15 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -255,7 +257,7 @@ C {lab_pin.sym} 400 1620 0 0 {name=l97 lab=en}
 C {lab_pin.sym} 440 1650 0 0 {name=l98 lab=sink}
 C {lab_pin.sym} 440 1620 0 0 {name=l99 lab=vss}
 T {M0 sits in triode while off} 480 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1620 0 0 {name=M1 L=0.2 W=40 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 840 1620 0 0 {name=M1 L=0.2 W=48 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -264,8 +266,8 @@ C {lab_pin.sym} 860 1590 0 0 {name=l100 lab=xn}
 C {lab_pin.sym} 820 1620 0 0 {name=l101 lab=inp}
 C {lab_pin.sym} 860 1650 0 0 {name=l102 lab=tail}
 C {lab_pin.sym} 860 1620 0 0 {name=l103 lab=vss}
-T {gm 2.77 mS at ss_hot} 900 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1620 0 0 {name=M2 L=0.2 W=40 nf=4 mult=1
+T {gm 2.70 mS at ss_hot} 900 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1620 0 0 {name=M2 L=0.2 W=48 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -274,7 +276,7 @@ C {lab_pin.sym} 1280 1590 0 0 {name=l104 lab=xp}
 C {lab_pin.sym} 1240 1620 0 0 {name=l105 lab=inn}
 C {lab_pin.sym} 1280 1650 0 0 {name=l106 lab=tail}
 C {lab_pin.sym} 1280 1620 0 0 {name=l107 lab=vss}
-T {gm 2.77 mS at ss_hot} 1320 1660 0 0 0.2 0.2 {}
+T {gm 2.70 mS at ss_hot} 1320 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1880 0 0 {name=M3 L=0.4 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -519,3 +521,23 @@ C {lab_pin.sym} 20 3730 0 0 {name=l204 lab=outn}
 C {lab_pin.sym} -20 3700 0 0 {name=l205 lab=run}
 C {lab_pin.sym} 20 3670 0 0 {name=l206 lab=vcm}
 C {lab_pin.sym} 20 3700 0 0 {name=l207 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 320 0 0 {name=MB12 L=0.2 W=2.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 290 0 0 {name=l401 lab=vdda}
+C {lab_pin.sym} 1660 320 0 0 {name=l402 lab=vcmi_f}
+C {lab_pin.sym} 1700 350 0 0 {name=l403 lab=replica_tail}
+C {lab_pin.sym} 1700 320 0 0 {name=l404 lab=vss}
+T {replica of M1 at its density, so vcasn follows the input level} 1740 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 320 0 0 {name=MB13 L=0.5 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 290 0 0 {name=l405 lab=replica_tail}
+C {lab_pin.sym} 2080 320 0 0 {name=l406 lab=vbn}
+C {lab_pin.sym} 2120 350 0 0 {name=l407 lab=vss}
+C {lab_pin.sym} 2120 320 0 0 {name=l408 lab=vss}
+T {20 uA sink, half through MB5} 2160 360 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -120 80 -120 80 20 -80 20 -80 -120 {}
+P 4 5 -80 -120 80 -120 80 40 -80 40 -80 -120 {}
 L 7 -100 -100 -80 -100 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=inp dir=in}
 T {inp} -75 -106 0 0 0.2 0.2 {}
@@ -43,5 +43,8 @@ T {vdda} 75 -26 0 1 0.2 0.2 {}
 L 7 100 0 80 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vss dir=inout}
 T {vss} 75 -6 0 1 0.2 0.2 {}
-T {@symname} -40 30 0 0 0.25 0.25 {}
+L 7 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vcmi_f dir=in}
+T {vcmi_f} -75 14 0 0 0.2 0.2 {}
+T {@symname} -40 50 0 0 0.25 0.25 {}
 T {@name} 0 -140 0 0 0.25 0.25 {}
