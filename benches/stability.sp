@@ -129,14 +129,20 @@ vrefp_source vrefp_s 0 1.3
 rrefp vrefp_s vrefp 5
 vrefn_source vrefn_s 0 0.5
 rrefn vrefn_s vrefn 5
-iib ib 0 10u
+
+* Summing-node reset level and the opamp's bias current from the bias cell
+ibias vdda ibias 10u
+xbias ibias ib_c ib vc_unused vsum vdda vss bias
+rload_c vdda ib_c 100k
 
 * The reset switch is held in deep weak inversion by a replica at 10 pA, so that it sets the
-* summing nodes' DC level (vcmi_f, 0.575 * vdda) but opens the loop only below 1 kHz.
-vsum_source vsum_s 0 {0.575 * vdd}
-rsum vsum_s vsum 100
-xreplica reset_b reset_b vsum vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-ireplica reset_b 0 10p
+* summing nodes' DC level (vcmi_f) but opens the loop only below 1 kHz. Its bulk sits at
+* vcmi_f, so at ff_hot it conducts more than 10 pA with its gate at its source: a servo sets
+* the gate 0.5 V above the replica's drain to keep the replica saturated there.
+xreplica replica_drain reset_b vsum vsum sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+ireplica replica_drain 0 10p
+vservo_shift servo_shift 0 0.5
+eservo reset_b servo_shift replica_drain 0 1
 
 * The opamp's own common-mode reference, so that it can carry the CM loop's test signal
 vcm_amp vcm_amp 0 0.9 ac 0

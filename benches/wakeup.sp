@@ -16,8 +16,10 @@ enkstage opamp wake-up, each opamp in its MDAC
 .param low = {vind > -0.2 ? 1 : 0}
 .csparam tfinal = {tend - gap}
 .save v(xcoarse.vcp) v(xcoarse.vcn) v(xcoarse.en_c) v(xcoarse.run_c)
-.ic v(xfine.xdut.xcore.sum_p)={0.575 * vdd} v(xfine.xdut.xcore.sum_n)={0.575 * vdd}
-+ v(xfine.xdut.xcore.cs_top_p)={0.575 * vdd} v(xfine.xdut.xcore.cs_top_n)={0.575 * vdd}
+.ic v(xfine.xdut.c1a_p)=1.075 v(xfine.xdut.c1b_p)=1.075 v(xfine.xdut.c2_p)=1.075
++ v(xfine.xdut.c1a_n)=0.725 v(xfine.xdut.c1b_n)=0.725 v(xfine.xdut.c2_n)=0.725
++ v(xfine.xdut.csa_p)=1.3 v(xfine.xdut.csb_p)=0.5 v(xfine.xdut.csa_n)=1.3 v(xfine.xdut.csb_n)=0.5
++ v(xfine.xdut.xcore.cs_top_p)=1.05 v(xfine.xdut.xcore.cs_top_n)=1.05
 .save v(xfine.vfp) v(xfine.vfn) v(xfine.en_f) v(xfine.phi2be)
 
 .subckt coarse_load_coarse out vcm far reset sample vddd vss
@@ -135,16 +137,16 @@ vrefp_src vrefp_s 0 1.3
 rrefp vrefp_s vrefp 5
 vrefn_src vrefn_s 0 0.5
 rrefn vrefn_s vrefn 5
-vcmif_src vcmif_s 0 {0.575 * vdd}
-rcmif vcmif_s vcmi_f 5k
-cvcmif vcmi_f 0 10p
+ibias vdda ibias 10u
+xbias ibias ib_c ib_f vcmi_c vcmi_f vdda vss bias
+rload_c vdda ib_c 100k
 
-* Start the floating summing and CS top-plate nodes at vcmi_f, as after earlier conversions.
-* At a DC point they float up towards vdda, and their first reset would pump vcmi_f far off.
-iib ib_f 0 10u
+* The summing-node reset is closed from the start, so that the operating point puts the
+* summing nodes at vcmi_f. Every other floating plate starts where phi1 will drive it,
+* because at a DC point they float towards a rail and their first reset would pump vcmi_f.
 vphi1_src phi1_s 0 pwl(0n 0 1n 0 1.1n {vdd} 13n {vdd} 13.1n 0 51n 0 51.1n {vdd} 63n {vdd} 63.1n 0)
 xbuf_phi1 phi1_s vss vss vddd vddd phi1 sky130_fd_sc_hd__buf_4
-vphi1e_src phi1e_s 0 pwl(0n 0 1n 0 1.1n {vdd} 12.5n {vdd} 12.6n 0 51n 0 51.1n {vdd} 62.5n {vdd} 62.6n 0)
+vphi1e_src phi1e_s 0 pwl(0n {vdd} 12.5n {vdd} 12.6n 0 51n 0 51.1n {vdd} 62.5n {vdd} 62.6n 0)
 xbuf_phi1e phi1e_s vss vss vddd vddd phi1e sky130_fd_sc_hd__buf_4
 vphi2a_src phi2a_s 0 pwl(0n 0 13.5n 0 13.6n {vdd} 31.75n {vdd} 31.85n 0 63.5n 0 63.6n {vdd} 81.75n {vdd} 81.85n 0)
 xbuf_phi2a phi2a_s vss vss vddd vddd phi2a sky130_fd_sc_hd__buf_4
