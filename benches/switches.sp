@@ -43,11 +43,13 @@ xcs_bottom level vdd cs_bottom_out 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=1
 + as=5.8 ad=5.8 ps=40.58 pd=40.58
 vcs_bottom cs_bottom_out level_out 0
 
-* fine summing-node reset, CS top-plate reset and CS connect, lvt in an n-well at vcmi_f
+* fine summing-node reset and CS connect, lvt in an n-well at vcmi_f
 xfine_reset level 0 fine_reset_out level sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=4
 + as=8.7 ad=5.8 ps=61.74 pd=41.16
 vfine_reset fine_reset_out level_out 0
-xcs_reset level 0 cs_reset_out level sky130_fd_pr__pfet_01v8_lvt l=0.35 w=60 nf=6
+
+* CS top-plate reset, bulk at vdda like the next stage's top-plate switch
+xcs_reset level 0 cs_reset_out vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=60 nf=6
 + as=11.6 ad=8.7 ps=82.32 pd=61.74
 vcs_reset cs_reset_out level_out 0
 xcs_connect level 0 cs_connect_out level sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=4

@@ -46,7 +46,7 @@ C {lab_pin.sym} 100 40 0 0 {name=l11 lab=vdda}
 C {lab_pin.sym} 100 60 0 0 {name=l12 lab=vss}
 T {sum_p drives inn, so vfp is inverting} 60 100 0 0 0.2 0.2 {}
 T {Summing-node switches} 0 180 0 0 0.4 0.4 {}
-T {The six switches share one n-well tied to vcmi_f, not vdda. Without body effect they keep 0.48 V of overdrive at ss_cold.} 0 220 0 0 0.2 0.2 {}
+T {The reset and connect switches share one n-well tied to vcmi_f, not vdda. Without body effect they keep 0.48 V of overdrive at ss_cold. The CS top-plate switches keep their bulk on vdda, so that they open as the next stage's top-plate switches do.} 0 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=SRP L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,8 +74,8 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 350 0 0 {name=l21 lab=cs_top_p}
 C {lab_pin.sym} 820 320 0 0 {name=l22 lab=cs_reset_b}
 C {lab_pin.sym} 860 290 0 0 {name=l23 lab=vcmi_f}
-C {lab_pin.sym} 860 320 0 0 {name=l24 lab=vcmi_f}
-T {235 ohm at ss_cold, sets the vc sampling lag} 900 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 320 0 0 {name=l24 lab=vdda}
+T {370 ohm at ss_cold, sets the vc sampling lag} 900 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 320 0 0 {name=SCRN L=0.35 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -84,7 +84,7 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 350 0 0 {name=l25 lab=cs_top_n}
 C {lab_pin.sym} 1240 320 0 0 {name=l26 lab=cs_reset_b}
 C {lab_pin.sym} 1280 290 0 0 {name=l27 lab=vcmi_f}
-C {lab_pin.sym} 1280 320 0 0 {name=l28 lab=vcmi_f}
+C {lab_pin.sym} 1280 320 0 0 {name=l28 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 320 0 0 {name=SCCP L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

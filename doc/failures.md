@@ -85,3 +85,19 @@ The coarse stability bench first modelled each closed boot switch by a pass devi
 ## Threshold bench fixed at 27 C
 
 The threshold bench kept the `.temp 27` and model lines of its standalone version, so in the first whole CI run 40 of its 50 runs were refused for running at the wrong temperature. The deck now takes its corner, temperature and cells from the run, and the row reads 14 to 20 mV at every corner.
+
+## Fine summing node keeping the previous conversion at ss_cold
+
+In the stage run at ss_cold (CI run of commit 80329e7) the fine output added 5 to 20 mV whose sign followed the previous level, and the residue error reached 67.5 mV. The fine summing-node reset switches and the CS top-plate switches were pfet_01v8_lvt with their bulk on vdda, about 810 ohm near 0.98 V at ss_cold, so a full-scale step on the bottom plates did not settle within phi1. The six switches now sit in one n-well tied to vcmi_f, which removes the body effect and leaves 0.48 V of overdrive at ss_cold, and the reset switches are twice as wide (40 um). With the new well but the old 20 um reset switches, the fine_reset bench still read 0.24 mV at ss_cold (settling time constant 1.25 ns). At 40 um it reads under 0.01 mV.
+
+## Fine telescopic stack out of headroom at the hot corners
+
+vcasn came from a diode over a poly resistor and vcmi_f from a ratio of vdda, so they moved apart over the corners: vcasn was 1.44 V at ss_hot in a scratch run of the fine_headroom deck, where the low-side cascode kept 15 mV over Vdsat with vf at 0.1 V per side, and the input pair went into triode at ff_cold. vcmi_f is now a replica of the input device over a 0.23 V tail level, and vcasn follows vcmi_f through replicas of the input device and the cascode. A first cut with a 0.27 V tail level and 0.2 V across the input device left the cascode 13 mV into triode at ss_hot with vf at 0.15 V per side, so both levels were lowered.
+
+## Fine input pair short of gm at ss_hot
+
+With the tail at 0.23 V instead of 0.25 to 0.40 V, the tail sink lost about 8 % of its current through its output conductance, and gm fell to 2.58 mS per side at ss_hot against 2.6 mS. The input pair is now 48 um wide, which gives 2.70 mS.
+
+## Stability bench replica at ff_hot
+
+The fine loop's summing nodes get their DC level through the reset switch, biased by a diode-connected replica at 10 pA. With the switch bulk at vcmi_f, an lvt device at ff_hot carries more than 10 pA with its gate at its source, so the replica settled with almost no voltage across it, the reset switch conducted 31 uS, and the fine loop gain read 22.8 dB at 100 kHz against 44.4 dB with the bulk at vdda. A servo now holds the replica's gate 0.5 V above its drain, so the replica stays saturated and the switch opens the loop below 1 kHz.
