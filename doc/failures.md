@@ -88,7 +88,7 @@ The threshold bench kept the `.temp 27` and model lines of its standalone versio
 
 ## Fine summing node keeping the previous conversion at ss_cold
 
-In the stage run at ss_cold (CI run of commit 80329e7) the fine output added 5 to 20 mV whose sign followed the previous level, and the residue error reached 67.5 mV. The fine summing-node reset switches and the CS top-plate switches were pfet_01v8_lvt with their bulk on vdda, about 810 ohm near 0.98 V at ss_cold, so a full-scale step on the bottom plates did not settle within phi1. The six switches now sit in one n-well tied to vcmi_f, which removes the body effect and leaves 0.48 V of overdrive at ss_cold, and the reset switches are twice as wide (40 um). With the new well but the old 20 um reset switches, the fine_reset bench still read 0.24 mV at ss_cold (settling time constant 1.25 ns). At 40 um it reads under 0.01 mV.
+In the stage run at ss_cold (CI run of commit 80329e7) the fine output added 5 to 20 mV whose sign followed the previous level, and the residue error reached 67.5 mV. The fine summing-node reset switches and the CS top-plate switches were pfet_01v8_lvt with their bulk on vdda, about 810 ohm near 0.98 V at ss_cold, so a full-scale step on the bottom plates did not settle within phi1. The reset and CS connect switches now sit in one n-well tied to vcmi_f, which removes the body effect and leaves 0.48 V of overdrive at ss_cold, and the reset switches are twice as wide (40 um). With the new well but the old 20 um reset switches, the fine_reset bench still read 0.24 mV at ss_cold (settling time constant 1.25 ns). At 40 um it reads under 0.01 mV.
 
 ## Fine telescopic stack out of headroom at the hot corners
 
@@ -101,3 +101,7 @@ With the tail at 0.23 V instead of 0.25 to 0.40 V, the tail sink lost about 8 % 
 ## Stability bench replica at ff_hot
 
 The fine loop's summing nodes get their DC level through the reset switch, biased by a diode-connected replica at 10 pA. With the switch bulk at vcmi_f, an lvt device at ff_hot carries more than 10 pA with its gate at its source, so the replica settled with almost no voltage across it, the reset switch conducted 31 uS, and the fine loop gain read 22.8 dB at 100 kHz against 44.4 dB with the bulk at vdda. A servo now holds the replica's gate 0.5 V above its drain, so the replica stays saturated and the switch opens the loop below 1 kHz.
+
+## CS top-plate switches opening later than the next stage's
+
+The CS top-plate switches first moved into the vcmi_f well with the other summing-node switches. Without body effect they opened at a higher gate voltage, about 30 to 50 ps later than the next stage's top-plate switches, which keep their bulk on vdda. The boot switches that sample vc start to pull it about 150 ps before either top-plate switch opens (vc fell by 12 mV and its common mode by 170 mV at tt in a scratch copy of the gain bench), so CS held a smaller vc than the next stage, and the gain bench read +0.116 % at tt against +0.067 % with the bulk back on vdda. The CS top-plate switches keep their vdda bulk, at 370 ohm at ss_cold, which still settles CS within phi2a.
