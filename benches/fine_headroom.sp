@@ -2,7 +2,7 @@ enkstage fine opamp stack headroom in phi2b
 .include "$ROOT/spice/mdac_fine.spice"
 
 * Drive vf to the specified swing, +-0.15 V per side: the input asks for a residue of
-* -0.1 V (D = +1) and the coarse residue is 0.2 V off it, so vf settles near -0.3 V.
+* -0.1 V (D = +1) and the coarse residue is 0.3 V off it, so vf settles near -0.3 V.
 .param vind = 0.35
 .param vcd = 0.3
 .csparam tread = 49.7n
