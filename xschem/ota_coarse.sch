@@ -445,14 +445,14 @@ C {lab_pin.sym} 1200 2090 0 0 {name=l181 lab=xn}
 C {lab_pin.sym} 1200 2150 0 0 {name=l182 lab=vss}
 T {estimated} 1240 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2120 0 0 {name=CDX model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 2090 0 0 {name=l183 lab=vdda}
-C {lab_pin.sym} 1600 2150 0 0 {name=l184 lab=vxref}
-T {2 pF, holds vxref through the vdds step at en} 1640 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 2090 0 0 {name=l183 lab=vxref}
+C {lab_pin.sym} 1600 2150 0 0 {name=l184 lab=vss}
+T {2 pF, holds vxref through the vdds step at en. Tied to vss so that the diode MXR pulls vxref up at power-up, rather than 10 uA pulling it down from vdda.} 1640 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2120 0 0 {name=CDN model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 2090 0 0 {name=l185 lab=vbn}
-C {lab_pin.sym} 2000 2150 0 0 {name=l186 lab=vss}
-T {2 pF, holds vbn through the vsss step at en} 2040 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 2150 0 0 {name=l186 lab=vdda}
+T {2 pF, holds vbn through the vsss step at en. Tied to vdda so that vbn starts high and the diode MBN pulls it down, rather than 10 uA charging it from ground.} 2040 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2320 0 0 {name=CDI model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2290 0 0 {name=l187 lab=vdda}
-C {lab_pin.sym} 0 2350 0 0 {name=l188 lab=ib}
-T {1 pF, holds ib through the enable steps} 40 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2290 0 0 {name=l187 lab=ib}
+C {lab_pin.sym} 0 2350 0 0 {name=l188 lab=vss}
+T {1 pF, holds ib through the enable steps, on vss for a fast start like vxref} 40 2360 0 0 0.2 0.2 {}
