@@ -67,10 +67,11 @@ crefn vrefn 0 200p
 vcm_source vcm_source 0 0.9
 rcm vcm_source vcm 10
 ccm vcm 0 200p
-vcmi_source vcmi_source 0 {0.575 * vdd}
-rcmi vcmi_source vcmi_c 3k
-cvcmi vcmi_c 0 3.75p
-ib_c ib_c 0 10u
+
+* reset level and opamp bias from the bias cell, as in the stage
+vbench vbench 0 {vdd}
+ibias vbench ibias 10u
+xbias ibias ib_c ib_f vcmi_c vcmi_f vdda 0 bias
 
 * input through a 50 ohm source
 vinp_source vinp_source 0 {0.9 + vind / 2}

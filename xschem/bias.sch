@@ -42,7 +42,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l17 lab=ibias}
 C {lab_pin.sym} 820 30 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l19 lab=vss}
 T {10 uA to ota_fine, L 2 for ro} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -51,7 +51,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l20 lab=tail_c}
 C {lab_pin.sym} 1180 0 0 0 {name=l21 lab=ibias}
 C {lab_pin.sym} 1220 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l23 lab=vss}
-T {buffer tail, 20 uA} 1260 40 0 0 0.2 0.2 {}
+T {first-stage tail, 10 uA} 1260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M4 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -226,27 +226,27 @@ C {lab_pin.sym} 1800 810 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 1780 780 0 0 {name=l147 lab=vss}
 T {vcmi_ref = 23/40 of vdda: 0.98 to 1.09 V, 2.6 uA} 0 920 0 0 0.2 0.2 {}
 T {Buffer for vcmi_c} 0 1020 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1160 0 0 {name=MIc1 L=0.5 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1160 0 0 {name=MIc1 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l148 lab=mirror_c}
-C {lab_pin.sym} -20 1160 0 0 {name=l149 lab=vcmi_ref}
+C {lab_pin.sym} -20 1160 0 0 {name=l149 lab=vcmi_c}
 C {lab_pin.sym} 20 1190 0 0 {name=l150 lab=tail_c}
 C {lab_pin.sym} 20 1160 0 0 {name=l151 lab=vss}
-T {input pair in weak inversion, 0.3 mS sets 3 kohm out} 60 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1160 0 0 {name=MIc2 L=0.5 W=8 nf=1 mult=1
+T {feedback side, low gm so that 1.8 pF compensates} 60 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1160 0 0 {name=MIc2 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1130 0 0 {name=l152 lab=vcmi_c}
-C {lab_pin.sym} 380 1160 0 0 {name=l153 lab=vcmi_c}
+C {lab_pin.sym} 420 1130 0 0 {name=l152 lab=gate_c}
+C {lab_pin.sym} 380 1160 0 0 {name=l153 lab=vcmi_ref}
 C {lab_pin.sym} 420 1190 0 0 {name=l154 lab=tail_c}
 C {lab_pin.sym} 420 1160 0 0 {name=l155 lab=vss}
-T {unity-gain feedback side} 460 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1360 0 0 {name=MLc1 L=1 W=8 nf=1 mult=1
+T {reference side} 460 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1360 0 0 {name=MLc1 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -256,19 +256,43 @@ C {lab_pin.sym} -20 1360 0 0 {name=l157 lab=mirror_c}
 C {lab_pin.sym} 20 1390 0 0 {name=l158 lab=mirror_c}
 C {lab_pin.sym} 20 1360 0 0 {name=l159 lab=vdda}
 T {mirror diode, L 1 for matching} 60 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1360 0 0 {name=MLc2 L=1 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 1360 0 0 {name=MLc2 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1330 0 0 {name=l160 lab=vdda}
 C {lab_pin.sym} 380 1360 0 0 {name=l161 lab=mirror_c}
-C {lab_pin.sym} 420 1390 0 0 {name=l162 lab=vcmi_c}
+C {lab_pin.sym} 420 1390 0 0 {name=l162 lab=gate_c}
 C {lab_pin.sym} 420 1360 0 0 {name=l163 lab=vdda}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1260 0 0 {name=CDc model=cap_mim_m3_1 W=25 L=25 MF=3 spiceprefix=X}
 C {lab_pin.sym} 800 1230 0 0 {name=l164 lab=vcmi_c}
 C {lab_pin.sym} 800 1290 0 0 {name=l165 lab=vss}
-T {3.75 pF, so the buffer slews up in 0.2 us at power-up} 840 1300 0 0 0.2 0.2 {}
+T {3.75 pF, with the 4 pF in mdac_coarse it takes the reset switches' charge} 840 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MOc L=0.5 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l300 lab=vdda}
+C {lab_pin.sym} -20 1560 0 0 {name=l301 lab=gate_c}
+C {lab_pin.sym} 20 1590 0 0 {name=l302 lab=vcmi_c}
+C {lab_pin.sym} 20 1560 0 0 {name=l303 lab=vdda}
+T {output, sources the reset switches' mean current of up to 20 uA} 60 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=MSc L=2 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 0 {name=l304 lab=vcmi_c}
+C {lab_pin.sym} 380 1560 0 0 {name=l305 lab=ibias}
+C {lab_pin.sym} 420 1590 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 420 1560 0 0 {name=l307 lab=vss}
+T {output sink, 40 uA, sets the second pole} 460 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1560 0 0 {name=CCc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1530 0 0 {name=l308 lab=vcmi_c}
+C {lab_pin.sym} 800 1590 0 0 {name=l309 lab=gate_c}
+T {1.8 pF Miller, 64 deg or more with 8 pF of load} 840 1600 0 0 0.2 0.2 {}
 T {Buffer for vcmi_f} 1300 1020 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1160 0 0 {name=MIf1 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -85,3 +85,11 @@ The coarse stability bench first modelled each closed boot switch by a pass devi
 ## Threshold bench fixed at 27 C
 
 The threshold bench kept the `.temp 27` and model lines of its standalone version, so in the first whole CI run 40 of its 50 runs were refused for running at the wrong temperature. The deck now takes its corner, temperature and cells from the run, and the row reads 14 to 20 mV at every corner.
+
+## Coarse bias nodes slow after power-up
+
+In the stage runs the first two measured conversions after reset carried coarse errors of 3 to 9 % at tt and about 45 % at ss_cold. A power-up run of stage_core with bench phases (ramped supplies, 0.27 us of reset, seven conversions) showed the cause. The decoupling capacitors of ota_coarse sat on the rail that put each bias node on the weak side of its diode at power-up. ib (1 pF to vdda) was lifted to vdda by the ramp and then discharged by the 10 uA sink, vbn (2 pF to vss) was charged by 10 uA from ground after that, and vxref (2 pF to vdda) then fell at 10 uA from vdda. The chain took about 450 ns at tt, so vxref was still at 1.41 V against 0.77 V when the first conversion began, and xp and xn started far from their operating point. Each capacitor now sits on the other rail, so that the diode of each node (MREF, MBN, MXR) drives it to its level at power-up. In the same run after the change, every bias node of ota_coarse was within 5 mV of its periodic level at the first conversion.
+
+## Coarse reset level slewing behind its buffer
+
+The same power-up run showed vcmi_c rising by only about 0.1 V per conversion (0.63 V at the first conversion at tt, 0.54 V at ss_cold, and still 0.86 V at ss_cold in the seventh). The five-transistor follower could source at most its 20 uA tail, and the two reset boot switches take about 1 pC from vcmi_c each time they close, about as much as the tail delivers in a period. The buffer is now two-stage. A 10 uA input pair drives a PMOS output device, a 40 uA sink sets the second pole, and 1.8 pF of Miller capacitance compensates it into the 8 pF that vcmi_c carries. In a block run with two reset switches at 30 MS/s and 15 uA more of load, the mean of vcmi_c stayed within 1.3 mV of vcmi_ref at ss_cold, tt and ff_hot, and the phase margin of the loop was 62 to 64 deg at the four extreme corners.
