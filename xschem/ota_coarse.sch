@@ -313,7 +313,7 @@ C {lab_pin.sym} 1980 1040 0 0 {name=l118 lab=cmc}
 C {lab_pin.sym} 2020 1070 0 0 {name=l119 lab=vsss}
 C {lab_pin.sym} 2020 1040 0 0 {name=l120 lab=vss}
 T {same density as MBN, so clamp to vbn} 2060 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MKXP L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MKXP L=0.15 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -322,8 +322,8 @@ C {lab_pin.sym} 20 1270 0 0 {name=l121 lab=xp}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=runb}
 C {lab_pin.sym} 20 1330 0 0 {name=l123 lab=vxref}
 C {lab_pin.sym} 20 1300 0 0 {name=l124 lab=vss}
-T {Plain CMOS clamps, although their levels sit between 0.53 and 1.07 V. They carry no current while the opamp is off and only hold each node at its own reference level. W 4 so that xp and xn hold through the vdds step at en.} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MKBXP L=0.15 W=4 nf=1 mult=1
+T {Plain CMOS clamps, although their levels sit between 0.53 and 1.07 V. They carry no current while the opamp is off and only hold each node at its own reference level. The x clamps are W 12 so that xp and xn are back at vxref when run rises after the vdds step at en.} 60 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MKBXP L=0.15 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -332,7 +332,7 @@ C {lab_pin.sym} 420 1330 0 0 {name=l125 lab=xp}
 C {lab_pin.sym} 380 1300 0 0 {name=l126 lab=run}
 C {lab_pin.sym} 420 1270 0 0 {name=l127 lab=vxref}
 C {lab_pin.sym} 420 1300 0 0 {name=l128 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MKXN L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MKXN L=0.15 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -341,7 +341,7 @@ C {lab_pin.sym} 820 1270 0 0 {name=l129 lab=xn}
 C {lab_pin.sym} 780 1300 0 0 {name=l130 lab=runb}
 C {lab_pin.sym} 820 1330 0 0 {name=l131 lab=vxref}
 C {lab_pin.sym} 820 1300 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=MKBXN L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=MKBXN L=0.15 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
