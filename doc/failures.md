@@ -88,8 +88,21 @@ The threshold bench kept the `.temp 27` and model lines of its standalone versio
 
 ## Coarse bias nodes slow after power-up
 
-In the stage runs the first two measured conversions after reset carried coarse errors of 3 to 9 % at tt and about 45 % at ss_cold. A power-up run of stage_core with bench phases (ramped supplies, 0.27 us of reset, seven conversions) showed the cause. The decoupling capacitors of ota_coarse sat on the rail that put each bias node on the weak side of its diode at power-up. ib (1 pF to vdda) was lifted to vdda by the ramp and then discharged by the 10 uA sink, vbn (2 pF to vss) was charged by 10 uA from ground after that, and vxref (2 pF to vdda) then fell at 10 uA from vdda. The chain took about 450 ns at tt, so vxref was still at 1.41 V against 0.77 V when the first conversion began, and xp and xn started far from their operating point. Each capacitor now sits on the other rail, so that the diode of each node (MREF, MBN, MXR) drives it to its level at power-up. In the same run after the change, every bias node of ota_coarse was within 5 mV of its periodic level at the first conversion.
+In the stage runs the first two measured conversions after reset carried coarse errors of 3 to 9 % at tt and about 45 % at ss_cold. A power-up run of stage_core with bench phases (ramped supplies, 0.27 us of reset, seven conversions) showed the cause. The decoupling capacitors of ota_coarse sat on the rail that put each bias node on the weak side of its diode at power-up. ib (1 pF to vdda) was lifted to vdda by the ramp and then discharged by the 10 uA sink, vbn (2 pF to vss) was charged by 10 uA from ground after that, and vxref (2 pF to vdda) then fell at 10 uA from vdda. The chain took about 450 ns at tt, so vxref was still at 1.41 V against 0.77 V when the first conversion began, and xp and xn started far from their operating point. Each capacitor now sits on the other rail, so that the diode of each node (MREF, MBN, MXR) drives it to its level at power-up. In the same run after the change, every bias node of ota_coarse was within 12 mV of its level in the seventh conversion when the first conversion began.
 
 ## Coarse reset level slewing behind its buffer
 
 The same power-up run showed vcmi_c rising by only about 0.1 V per conversion (0.63 V at the first conversion at tt, 0.54 V at ss_cold, and still 0.86 V at ss_cold in the seventh). The five-transistor follower could source at most its 20 uA tail, and the two reset boot switches take about 1 pC from vcmi_c each time they close, about as much as the tail delivers in a period. The buffer is now two-stage. A 10 uA input pair drives a PMOS output device, a 40 uA sink sets the second pole, and 1.8 pF of Miller capacitance compensates it into the 8 pF that vcmi_c carries. In a block run with two reset switches at 30 MS/s and 15 uA more of load, the mean of vcmi_c stayed within 1.3 mV of vcmi_ref at ss_cold, tt and ff_hot, and the phase margin of the loop was 62 to 64 deg at the four extreme corners.
+
+## Coarse wake-up at ss_hot
+
+With vcmi_c and ib_c from the bias cell, the wakeup bench still read 35.4 mV at ss_hot. The en step lifts vdds from about 1.2 V to 1.69 V, which kicks xp and xn through the gate capacitance of A3, and the 4 um x clamps had not brought them back to vxref when run rose 1 ns later. A3 then started weak, and the output common mode dipped and rang for about 10 ns. The x clamps are now 12 um wide. The wakeup bench then read 4.2 mV at ss_hot, but 23.1 mV at ss_cold (5.9 mV before), and the row is not met there. At ss_cold the output common mode ends phi2a at 0.872 V with the full-scale residue of that bench, 28 mV under vcm, while the clamps hold it at vcm. The x common-mode pair (lvt, 4/0.5 at 5 uA) is fully steered by the x swing that the full-scale residue needs, so it holds roughly the lower of xp and xn at vxref rather than their mean. The common mode of x then rises, A3 delivers less current, and the output common mode falls. This is not fixed yet.
+
+## Coarse phase margin traded against settling
+
+pm_coarse is 52.2 deg at ff_cold and 52.9 deg at ss_cold (56.3 deg at tt). With A2 and A3 shorted out of the loop (100 pF on xp and xn in a copy of the stability bench), the A1 path alone has 97 to 99 deg at 76 to 83 MHz, so the x path costs the margin, because its zero sits near the crossover. Three ways of lowering that zero were run and none is kept:
+- 50 fF MIM on xp and xn gave 58.6 to 69 deg at the five corners, but the gain bench then read the coarse residue of the +150 mV level 2.1 % short at tt and 10 % short at ss_cold, against 0.4 % and 0.6 % without the capacitors.
+- A2 at L = 1.5 um (from 0.5 um) gave 59 to 64 deg, but the wakeup bench's full-scale residue ended phi2a 7.5 % high at ss_cold.
+- A3 at L = 0.35 um and W = 105 um (with MXR scaled) gave 67 to 77 deg and needed a smaller x swing, but the full-scale residue ended 11 % high at ss_cold and 6 % high at ss_hot.
+
+In each case the output common mode fell during phi2a at ss_cold (to 0.83 V in the last case), A1 on the low side reached triode with vcn near 0.39 V, and vc stopped following the summing nodes, which still held 34 mV of difference at the end of phi2a. A resistive x common-mode sense (500 kohm and 20 fF per side) removed that fall but raised the output common mode by 36 to 110 mV, since the total current of A3 grows with the square of the x swing and the output CMFB has only about 20 dB of loop gain. The margin therefore needs an output common-mode loop with more gain, or a CMFB that acts on A3, before the x path can be slowed.
