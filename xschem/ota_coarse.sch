@@ -215,7 +215,7 @@ C {lab_pin.sym} 380 780 0 0 {name=l78 lab=ib}
 C {lab_pin.sym} 420 750 0 0 {name=l79 lab=vdds}
 C {lab_pin.sym} 420 780 0 0 {name=l80 lab=vdda}
 T {10 uA} 460 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 780 0 0 {name=MC1P L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 780 0 0 {name=MC1P L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -224,8 +224,8 @@ C {lab_pin.sym} 820 810 0 0 {name=l81 lab=vsss}
 C {lab_pin.sym} 780 780 0 0 {name=l82 lab=xp}
 C {lab_pin.sym} 820 750 0 0 {name=l83 lab=cm1}
 C {lab_pin.sym} 820 780 0 0 {name=l84 lab=vdda}
-T {lvt, x is 0.53 V at ss_cold} 860 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 780 0 0 {name=MC1N L=0.5 W=4 nf=1 mult=1
+T {lvt, x is 0.53 V at ss_cold. Strong inversion, so that the pair follows the square law of A3 and holds its total current, rather than steering fully under the x swing.} 860 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 780 0 0 {name=MC1N L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -234,8 +234,8 @@ C {lab_pin.sym} 1220 810 0 0 {name=l85 lab=vsss}
 C {lab_pin.sym} 1180 780 0 0 {name=l86 lab=xn}
 C {lab_pin.sym} 1220 750 0 0 {name=l87 lab=cm1}
 C {lab_pin.sym} 1220 780 0 0 {name=l88 lab=vdda}
-T {lvt, x is 0.53 V at ss_cold} 1260 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 780 0 0 {name=MC1R L=0.5 W=8 nf=1 mult=1
+T {lvt, as MC1P} 1260 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 780 0 0 {name=MC1R L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
