@@ -96,13 +96,13 @@ The same power-up run showed vcmi_c rising by only about 0.1 V per conversion (0
 
 ## Coarse wake-up at ss_hot
 
-With vcmi_c and ib_c from the bias cell, the wakeup bench still read 35.4 mV at ss_hot. The en step lifts vdds from about 1.2 V to 1.69 V, which kicks xp and xn through the gate capacitance of A3, and the 4 um x clamps had not brought them back to vxref when run rose 1 ns later. A3 then started weak, and the output common mode dipped and rang for about 10 ns. The x clamps are now 12 um wide. The wakeup bench then read 4.2 mV at ss_hot, but 23.1 mV at ss_cold (5.9 mV before), and the row is not met there. At ss_cold the output common mode ends phi2a at 0.872 V with the full-scale residue of that bench, 28 mV under vcm, while the clamps hold it at vcm. The x common-mode pair (lvt, 4/0.5 at 5 uA) is fully steered by the x swing that the full-scale residue needs, so it holds roughly the lower of xp and xn at vxref rather than their mean. The common mode of x then rises, A3 delivers less current, and the output common mode falls. This is not fixed yet.
+With vcmi_c and ib_c from the bias cell, the wakeup bench still read 35.4 mV at ss_hot. The en step lifts vdds from about 1.2 V to 1.69 V, which kicks xp and xn through the gate capacitance of A3, and the 4 um x clamps had not brought them back to vxref when run rose 1 ns later. A3 then started weak, and the output common mode dipped and rang for about 10 ns. The x clamps are now 12 um wide. The wakeup bench then read 4.2 mV at ss_hot, but 23.1 mV at ss_cold (5.9 mV before), and the row is not met there. At ss_cold the output common mode ends phi2a at 0.872 V with the full-scale residue of that bench, 28 mV under vcm, while the clamps hold it at vcm. The x common-mode pair (lvt, 4/0.5 at 5 uA) is fully steered by the x swing that the full-scale residue needs, so it holds roughly the lower of xp and xn at vxref rather than their mean. The common mode of x then rises, A3 delivers less current, and the output common mode falls. That pair is now 4/1 (and its reference 8/1), in strong inversion like A3, so that its summed current follows the square law of A3 and it holds A3's total current under the x swing. The wakeup bench then read 6.8 mV at ss_cold, with the output common mode ending phi2a at 0.905 V. At ss_hot it read 24.6 mV, and the row is still not met there. The common mode ends phi2a at 0.940 V at ss_hot because the output CMFB (about 20 dB of loop gain) leaves a static offset between A3 and the A1 tail, 0.963 V at the operating point of the stability bench (0.924 V at tt, 0.890 V at ff_cold). A wider A1 tail (MT2 W 120) moved it by only 19 mV and took the margin of the output common-mode loop at ff_cold to 44 deg.
 
 ## Coarse phase margin traded against settling
 
-pm_coarse is 52.2 deg at ff_cold and 52.9 deg at ss_cold (56.3 deg at tt). With A2 and A3 shorted out of the loop (100 pF on xp and xn in a copy of the stability bench), the A1 path alone has 97 to 99 deg at 76 to 83 MHz, so the x path costs the margin, because its zero sits near the crossover. Three ways of lowering that zero were run and none is kept:
-- 50 fF MIM on xp and xn gave 58.6 to 69 deg at the five corners, but the gain bench then read the coarse residue of the +150 mV level 2.1 % short at tt and 10 % short at ss_cold, against 0.4 % and 0.6 % without the capacitors.
+Before the x common-mode pair moved to strong inversion, pm_coarse was 52.2 deg at ff_cold and 52.9 deg at ss_cold (56.3 deg at tt). With 100 pF on xp and xn in a copy of the stability bench, which leaves only the A1 path near the crossover, the loop has 97 to 99 deg at 76 to 83 MHz, so the x path costs the margin, because its zero sits near the crossover. Three ways of lowering that zero were run and none is kept:
+- 50 fF MIM on xp and xn gave 58.6 to 69 deg at the five corners, but the gain bench then read the coarse residue of the +150 mV level 2.1 % short at tt and 10 % short at ss_cold, against 0.3 % and 0.6 % without the capacitors.
 - A2 at L = 1.5 um (from 0.5 um) gave 59 to 64 deg, but the wakeup bench's full-scale residue ended phi2a 7.5 % high at ss_cold.
 - A3 at L = 0.35 um and W = 105 um (with MXR scaled) gave 67 to 77 deg and needed a smaller x swing, but the full-scale residue ended 11 % high at ss_cold and 6 % high at ss_hot.
 
-In each case the output common mode fell during phi2a at ss_cold (to 0.83 V in the last case), A1 on the low side reached triode with vcn near 0.39 V, and vc stopped following the summing nodes, which still held 34 mV of difference at the end of phi2a. A resistive x common-mode sense (500 kohm and 20 fF per side) removed that fall but raised the output common mode by 36 to 110 mV, since the total current of A3 grows with the square of the x swing and the output CMFB has only about 20 dB of loop gain. The margin therefore needs an output common-mode loop with more gain, or a CMFB that acts on A3, before the x path can be slowed.
+In the first and third cases the output common mode fell to 0.82 to 0.83 V during phi2a at ss_cold and A1 on the low side reached triode with vcn near 0.38 V. In the third, the summing nodes still held 34 mV of difference at the end of phi2a while vc stood 11 % high. A resistive x common-mode sense on the third variant (500 kohm and 20 fF per side) removed that fall but left the output common mode at 0.936 V at ss_cold and 1.013 V at ss_hot, probably because the total current of A3 grows with the square of the x swing and the output CMFB has only about 20 dB of loop gain. With the 4/1 x common-mode pair the margin is 55.8 deg at ff_cold and 57.5 to 64.4 deg at the other corners, without any of these changes. 25 fF MIM on xp and xn on top of it gave 59 deg at ff_cold, but the gain bench then read the +150 mV level 7.1 % short at ss_cold (0.4 % without), so the capacitors were left out.
