@@ -215,7 +215,7 @@ C {lab_pin.sym} 380 780 0 0 {name=l78 lab=ib}
 C {lab_pin.sym} 420 750 0 0 {name=l79 lab=vdds}
 C {lab_pin.sym} 420 780 0 0 {name=l80 lab=vdda}
 T {10 uA} 460 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 780 0 0 {name=MC1P L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 780 0 0 {name=MC1P L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -224,8 +224,8 @@ C {lab_pin.sym} 820 810 0 0 {name=l81 lab=vsss}
 C {lab_pin.sym} 780 780 0 0 {name=l82 lab=xp}
 C {lab_pin.sym} 820 750 0 0 {name=l83 lab=cm1}
 C {lab_pin.sym} 820 780 0 0 {name=l84 lab=vdda}
-T {lvt, x is 0.53 V at ss_cold} 860 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 780 0 0 {name=MC1N L=0.5 W=4 nf=1 mult=1
+T {lvt, x is 0.53 V at ss_cold. Strong inversion, so that the pair follows the square law of A3 and holds its total current, rather than steering fully under the x swing.} 860 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 780 0 0 {name=MC1N L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -234,8 +234,8 @@ C {lab_pin.sym} 1220 810 0 0 {name=l85 lab=vsss}
 C {lab_pin.sym} 1180 780 0 0 {name=l86 lab=xn}
 C {lab_pin.sym} 1220 750 0 0 {name=l87 lab=cm1}
 C {lab_pin.sym} 1220 780 0 0 {name=l88 lab=vdda}
-T {lvt, x is 0.53 V at ss_cold} 1260 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 780 0 0 {name=MC1R L=0.5 W=8 nf=1 mult=1
+T {lvt, as MC1P} 1260 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 780 0 0 {name=MC1R L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -313,7 +313,7 @@ C {lab_pin.sym} 1980 1040 0 0 {name=l118 lab=cmc}
 C {lab_pin.sym} 2020 1070 0 0 {name=l119 lab=vsss}
 C {lab_pin.sym} 2020 1040 0 0 {name=l120 lab=vss}
 T {same density as MBN, so clamp to vbn} 2060 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MKXP L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MKXP L=0.15 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -322,8 +322,8 @@ C {lab_pin.sym} 20 1270 0 0 {name=l121 lab=xp}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=runb}
 C {lab_pin.sym} 20 1330 0 0 {name=l123 lab=vxref}
 C {lab_pin.sym} 20 1300 0 0 {name=l124 lab=vss}
-T {Plain CMOS clamps, although their levels sit between 0.53 and 1.07 V. They carry no current while the opamp is off and only hold each node at its own reference level. W 4 so that xp and xn hold through the vdds step at en.} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MKBXP L=0.15 W=4 nf=1 mult=1
+T {Plain CMOS clamps, although their levels sit between 0.53 and 1.07 V. They carry no current while the opamp is off and only hold each node at its own reference level. The x clamps are W 12 so that xp and xn are back at vxref when run rises after the vdds step at en.} 60 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MKBXP L=0.15 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -332,7 +332,7 @@ C {lab_pin.sym} 420 1330 0 0 {name=l125 lab=xp}
 C {lab_pin.sym} 380 1300 0 0 {name=l126 lab=run}
 C {lab_pin.sym} 420 1270 0 0 {name=l127 lab=vxref}
 C {lab_pin.sym} 420 1300 0 0 {name=l128 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MKXN L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MKXN L=0.15 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -341,7 +341,7 @@ C {lab_pin.sym} 820 1270 0 0 {name=l129 lab=xn}
 C {lab_pin.sym} 780 1300 0 0 {name=l130 lab=runb}
 C {lab_pin.sym} 820 1330 0 0 {name=l131 lab=vxref}
 C {lab_pin.sym} 820 1300 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=MKBXN L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=MKBXN L=0.15 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -445,14 +445,14 @@ C {lab_pin.sym} 1200 2090 0 0 {name=l181 lab=xn}
 C {lab_pin.sym} 1200 2150 0 0 {name=l182 lab=vss}
 T {estimated} 1240 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2120 0 0 {name=CDX model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 2090 0 0 {name=l183 lab=vdda}
-C {lab_pin.sym} 1600 2150 0 0 {name=l184 lab=vxref}
-T {2 pF, holds vxref through the vdds step at en} 1640 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 2090 0 0 {name=l183 lab=vxref}
+C {lab_pin.sym} 1600 2150 0 0 {name=l184 lab=vss}
+T {2 pF, holds vxref through the vdds step at en. Tied to vss so that the diode MXR pulls vxref up at power-up, rather than 10 uA pulling it down from vdda.} 1640 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2120 0 0 {name=CDN model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 2090 0 0 {name=l185 lab=vbn}
-C {lab_pin.sym} 2000 2150 0 0 {name=l186 lab=vss}
-T {2 pF, holds vbn through the vsss step at en} 2040 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 2150 0 0 {name=l186 lab=vdda}
+T {2 pF, holds vbn through the vsss step at en. Tied to vdda so that vbn starts high and the diode MBN pulls it down, rather than 10 uA charging it from ground.} 2040 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2320 0 0 {name=CDI model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2290 0 0 {name=l187 lab=vdda}
-C {lab_pin.sym} 0 2350 0 0 {name=l188 lab=ib}
-T {1 pF, holds ib through the enable steps} 40 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2290 0 0 {name=l187 lab=ib}
+C {lab_pin.sym} 0 2350 0 0 {name=l188 lab=vss}
+T {1 pF, holds ib through the enable steps, on vss for a fast start like vxref} 40 2360 0 0 0.2 0.2 {}
