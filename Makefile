@@ -11,17 +11,17 @@ CONFIG := signoff/enkstage.toml
 TMPDIR ?= /tmp
 export TMPDIR
 
-.PHONY: all build netlist synth tools typ switches stress crossed check clean
+.PHONY: all build netlist synth layout lvs tools typ switches stress crossed check clean
 
 all: build
 
-build: netlist synth
+build: netlist synth layout
 
 # Stop early, naming what is missing
 tools:
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "missing: kit $(PDK) under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@test "$(PDK)" = sky130A || { echo "missing: kit $(PDK) is not the sky130A kit that the design is drawn for"; exit 1; }
-	@for tool in xschem ngspice tclsh yosys openroad signoff; do \
+	@for tool in xschem ngspice tclsh yosys openroad magic netgen signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing: $$tool on PATH"; exit 1; }; done
 
 netlist: tools $(NETLISTS)
@@ -43,6 +43,21 @@ $(BUILD)/seq/seq.cdl: $(BUILD)/seq/seq.v scripts/cdl.tcl
 	@SEQ_NETLIST=$< SEQ_CDL=$@ openroad -no_init -exit scripts/cdl.tcl > $(BUILD)/seq/cdl.log 2>&1 \
 	  || { cat $(BUILD)/seq/cdl.log; exit 1; }
 	@tail -n 1 $(BUILD)/seq/cdl.log
+
+# Fine core drawn in Magic
+LAYOUT := build/layout/fine_core.gds
+layout: $(LAYOUT)
+
+$(LAYOUT): scripts/layout.tcl | tools
+	@mkdir -p $(@D)
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc scripts/layout.tcl \
+	  > $(@D)/layout.log 2>&1 || { tail -n 20 $(@D)/layout.log; exit 1; }
+	@grep "^layout: fine_core" $(@D)/layout.log || { tail -n 20 $(@D)/layout.log; exit 1; }
+
+# Layout against schematic through Magic and netgen, then the extracted core in its ratio bench
+lvs: build
+	signoff extract signoff/fine_core.toml fine_core
+	signoff sim signoff/fine_core.toml fine_ratio --corner tt
 
 # Whole stage at typical, figures per level
 typ: build

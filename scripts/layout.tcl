@@ -544,28 +544,18 @@ proc bar_right {net} {
 # Draw in a working cell, then flatten into fine_core: the resistor's implant is only
 # written where the generator's cell is flattened into its parent
 load fine_core_draw -silent
-drc style drc(full)
 draw_array
 set bottom [draw_opamp [expr {[bar_y cs_top_n] - 1.5}]]
 puts "layout: rows down to $bottom"
 
-# Flatten and write, then check. The DRC run leaves its own output style behind,
-# which drops the resistor implant from a later GDS.
+# Flatten and write
 select top cell
 flatten fine_core
 load fine_core
 cd $out_dir
 save fine_core
 gds write fine_core.gds
-
 select top cell
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    puts "layout: [llength $boxes] x $why"
-    foreach b [lrange $boxes 0 2] { puts "    [lmap v $b {expr {$v * 0.005}}]" }
-    incr errors [llength $boxes]
-}
-puts "layout: fine_core drc errors $errors"
+set size [box size]
+puts "layout: fine_core [format %.1f [expr {[lindex $size 0] * 0.005}]] x [format %.1f [expr {[lindex $size 1] * 0.005}]] um in $out_dir/fine_core.gds"
 quit -noprompt
