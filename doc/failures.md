@@ -85,3 +85,19 @@ The coarse stability bench first modelled each closed boot switch by a pass devi
 ## Threshold bench fixed at 27 C
 
 The threshold bench kept the `.temp 27` and model lines of its standalone version, so in the first whole CI run 40 of its 50 runs were refused for running at the wrong temperature. The deck now takes its corner, temperature and cells from the run, and the row reads 14 to 20 mV at every corner.
+
+## Fine array: top-plate wiring beside the bottom-plate tracks
+
+The first drawn array ran each top-plate strap on metal4 in the channel beside the next column's bottom-plate tracks, split the CS columns by rows, and collected the bottom plates on buses just above the summing-node bars. In the extracted core the wiring added about 1.5 fF from the CS bottom plates to the summing nodes against 1 pF, and the ratio bench read a stage gain error of -0.18 % at tt against -0.005 % for the schematic. The array now has twelve columns of four units, each column one top-plate net, with its strap on metal5 over its own units. The bottom-plate buses sit above the array and the summing-node bars below it, and a grounded metal2 shield runs beside each column's tracks. The same bench reads +0.02 to +0.04 % over the five corners.
+
+## Fine array: edge rows against inner rows
+
+With C2F on the rows beside the dummies and C1F on the inner rows, the extracted C1F/C2F ratio came out 0.05 % high at tt. Each column pair now gives every capacitor as many units beside the dummies as inside.
+
+## Ratio bench: steps taken from different levels
+
+The ratio bench first stepped each bottom-plate pair in turn without stepping back, so each step started from another summing-node level. The opamp's input capacitance and the switch junctions change with that level, and the ratio read +0.02 % at tt but -0.12 % at ss_cold. Each pair now steps up and back before the next, so every step starts from the same voltages, and the five corners agree within 0.01 %.
+
+## Resistor implant missing from the GDS
+
+The layout script first ran Magic's DRC and then wrote the GDS. The DRC leaves its own output style selected, which has no resistor implant, so the extracted core held a res_generic_po where the schematic has a res_high_po and LVS failed. The script now writes the GDS and leaves DRC to the sign-off.
