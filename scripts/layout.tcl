@@ -401,14 +401,19 @@ proc alternate {first second count} {
 }
 
 set device_rows [list \
+    vcmi_f [list \
+        [list pmoslvt 0.35 10 [repeat reset_b 4] [alternate vcmi_f sum_p 5]] \
+        [list pmoslvt 0.35 10 [repeat cs_connect_b 4] [alternate sum_p cs_top_p 5]] \
+        [list pmoslvt 0.35 10 [repeat cs_reset_b 6] [alternate vcmi_f cs_top_p 7]] \
+        [list pmoslvt 0.35 10 [repeat cs_reset_b 6] [alternate vcmi_f cs_top_n 7]] \
+        [list pmoslvt 0.35 10 [repeat cs_connect_b 4] [alternate sum_n cs_top_n 5]] \
+        [list pmoslvt 0.35 10 [repeat reset_b 4] [alternate vcmi_f sum_n 5]]] \
     vss [list \
-        {nmos 0.2 10 {sum_n sum_p sum_p sum_n sum_n sum_p sum_p sum_n} {xn tail xp tail xn tail xp tail xn}}] \
-    vss [list \
+        {nmos 0.2 12 {sum_n sum_p sum_p sum_n sum_n sum_p sum_p sum_n} {xn tail xp tail xn tail xp tail xn}} \
         [list nmos 0.4 10 [repeat vcasn 2] {xn vfn xn}] \
         [list nmos 0.4 10 [repeat vcasn 2] {xp vfp xp}] \
         [list nmos 0.4 10 [repeat vcasn 2] {xp vfp xp}] \
-        [list nmos 0.4 10 [repeat vcasn 2] {xn vfn xn}]] \
-    vss [list \
+        [list nmos 0.4 10 [repeat vcasn 2] {xn vfn xn}] \
         [list nmos 0.15 10 [repeat en 4] {sink tail sink tail sink}] \
         [list nmos 0.5 10 [repeat vbn 18] [alternate vss sink 19]]] \
     vss [list \
@@ -420,16 +425,17 @@ set device_rows [list \
         {nmoslvt 0.35 3 {vfn} {cmt2 dump}} \
         {nmos 0.15 4 {en} {cms1 cmt1}} \
         {nmos 0.15 4 {en} {cms2 cmt2}} \
-        {nmos 0.15 4 {runb} {vload vcmfb}}] \
-    vss [list \
+        {nmos 0.15 4 {runb} {vload vcmfb}} \
         {nmos 0.5 12 {vbn} {vss cms1}} \
-        {nmos 0.5 12 {vbn} {vss cms2}} \
+        {nmos 0.5 12 {vbn} {vss cms2}}] \
+    vss [list \
         {nmos 0.5 4 {vbn} {vss vbn}} \
         {nmos 0.5 4 {vbn} {vss vcasp}} \
         {nmos 0.5 4 {vbn} {vss vload}} \
-        {nmos 1 12 {vcasn} {nb5 vcasn}} \
-        {res 0.35 65 {nb5} {vss}}] \
-    vss [list \
+        {nmos 0.5 8 {vbn} {vss replica_tail}} \
+        {nmos 0.2 2.5 {vcmi_f} {replica_tail vdda}} \
+        {res 0.35 15 {nb5} {replica_tail}} \
+        {nmos 0.4 2 {vcasn} {nb5 vcasn}} \
         [list nmos 0.5 9.375 [repeat vbn 8] [repeat enb 9]] \
         {nmos 5 10 {vbn} {vss vss}} \
         {nmos 10 10 {vcasn} {vss vss}}] \
@@ -437,8 +443,7 @@ set device_rows [list \
         [list pmos 0.4 10 [repeat vcasp 6] [alternate zn vfn 7]] \
         [list pmos 0.4 10 [repeat vcasp 6] [alternate zp vfp 7]] \
         [list pmos 0.4 10 [repeat vcasp 6] [alternate zp vfp 7]] \
-        [list pmos 0.4 10 [repeat vcasp 6] [alternate zn vfn 7]]] \
-    vdda [list \
+        [list pmos 0.4 10 [repeat vcasp 6] [alternate zn vfn 7]] \
         [list pmos 0.15 10 [repeat enb 4] [alternate yn zn 5]] \
         [list pmos 0.15 10 [repeat enb 4] [alternate yp zp 5]] \
         [list pmos 0.15 10 [repeat enb 4] [alternate yp zp 5]] \
@@ -451,10 +456,10 @@ set device_rows [list \
         [list pmos 0.5 10 [repeat vcmfb 3] [alternate vdda yp 4]] \
         [list pmos 0.5 10 [repeat vcmfb 3] [alternate vdda yn 4]] \
         [list pmos 0.5 10 [repeat vload 3] [alternate vdda yp 4]] \
-        [list pmos 0.5 10 [repeat vload 3] [alternate vdda yn 4]]] \
-    vdda [list \
+        [list pmos 0.5 10 [repeat vload 3] [alternate vdda yn 4]] \
         [list pmoslvt 0.35 10 [repeat run 4] {vfp vcm vfp vcm vfp}] \
-        [list pmoslvt 0.35 10 [repeat run 4] {vfn vcm vfn vcm vfn}] \
+        [list pmoslvt 0.35 10 [repeat run 4] {vfn vcm vfn vcm vfn}]] \
+    vdda [list \
         {pmos 1 11 {ib} {vdda ib}} \
         {pmos 1 11 {ib} {vdda vbn}} \
         {pmos 1 11 {ib} {vdda vcasn}} \
@@ -462,22 +467,14 @@ set device_rows [list \
         {pmos 0.5 5.5 {vload} {vdda vrep}} \
         {pmos 0.4 5.5 {vcasp} {vrep vload}} \
         {pmos 0.5 13.5 {vcmfb} {vdda vcmfb}} \
-        {pmos 0.5 13.5 {dump} {vdda dump}}] \
-    vdda [list \
-        [list pmos 10 10 [repeat vcasp 9] [repeat vdda 10]]] \
-    vdda [list \
-        [list pmoslvt 0.35 10 [repeat reset_b 2] {vcmi_f sum_p vcmi_f}] \
-        [list pmoslvt 0.35 10 [repeat reset_b 2] {vcmi_f sum_n vcmi_f}] \
-        [list pmoslvt 0.35 10 [repeat cs_reset_b 6] [alternate vcmi_f cs_top_p 7]] \
-        [list pmoslvt 0.35 10 [repeat cs_reset_b 6] [alternate vcmi_f cs_top_n 7]] \
-        [list pmoslvt 0.35 10 [repeat cs_connect_b 4] [alternate sum_p cs_top_p 5]] \
-        [list pmoslvt 0.35 10 [repeat cs_connect_b 4] [alternate sum_n cs_top_n 5]]]]
+        {pmos 0.5 13.5 {dump} {vdda dump}} \
+        [list pmos 10 10 [repeat vcasp 9] [repeat vdda 10]]]]
 
 # Ports on the trunks, and the trunk order from the rows outward: summing nodes first
 set port_nets {vfp vfn reset_b cs_reset_b cs_connect_b en enb run runb vcm vcmi_f ib vdda vss}
-set trunk_nets {sum_p sum_n cs_top_p cs_top_n vfp vfn xn xp tail sink vcasn vcasp vbn vload vcmfb
-    dump cmt1 cmt2 cms1 cms2 nb5 vrep zn zp yn yp en enb run runb vcm vcmi_f ib reset_b cs_reset_b
-    cs_connect_b vdda vss}
+set trunk_nets {sum_p sum_n cs_top_p cs_top_n vcmi_f reset_b cs_reset_b cs_connect_b xn xp tail sink
+    vfp vfn vcasn vcasp vbn vload vcmfb dump cmt1 cmt2 cms1 cms2 nb5 replica_tail vrep zn zp yn yp
+    en enb run runb vcm ib vdda vss}
 
 # Height of a row above its diffusion's bottom
 proc row_above {devices} {
