@@ -94,7 +94,7 @@ proc bus_y {index} {
 # Summing-node bars under the buses, one a top-plate net, on metal2
 proc bar_y {net} {
     global top_nets
-    return [expr {-2.0 - 0.8 * [lsearch -exact $top_nets $net]}]
+    return [expr {-2.0 - 2.0 * [lsearch -exact $top_nets $net]}]
 }
 
 proc draw_array {} {
@@ -203,6 +203,27 @@ set track_pitch 0.6
 set track_width 0.3
 set trunk_pitch 0.9
 
+# Track order in a row: the halves of a differential pair go to opposite ends, so that no
+# two of its tracks run side by side
+set pair_first {sum_p cs_top_p vfp xp zp yp cmt1 cms1}
+set pair_last {sum_n cs_top_n vfn xn zn yn cmt2 cms2}
+proc track_order {nets} {
+    global pair_first pair_last
+    set first {}
+    set middle {}
+    set last {}
+    foreach net [lsort -unique $nets] {
+        if {$net in $pair_first} {
+            lappend first $net
+        } elseif {$net in $pair_last} {
+            lappend last $net
+        } else {
+            lappend middle $net
+        }
+    }
+    return [concat $first $middle [lreverse $last]]
+}
+
 # Draw one row of devices side by side, each a list {type length width fingers stripes}:
 # the gate net of each finger and the net of each source/drain stripe, one more than the fingers.
 # Every net of the row gets one metal2 track, gates below the row and stripes above it.
@@ -221,8 +242,8 @@ proc draw_row {x0 y0 devices} {
         lappend stripe_nets {*}$stripes
         set height [expr {max($height, [device_height $device])}]
     }
-    set gate_nets [lsort -unique $gate_nets]
-    set stripe_nets [lsort -unique $stripe_nets]
+    set gate_nets [track_order $gate_nets]
+    set stripe_nets [track_order $stripe_nets]
     set p_type [string match p* [lindex $devices 0 0]]
     set y_top [expr {$y0 + $height}]
 
@@ -472,8 +493,9 @@ set device_rows [list \
 
 # Ports on the trunks, and the trunk order from the rows outward: summing nodes first
 set port_nets {vfp vfn reset_b cs_reset_b cs_connect_b en enb run runb vcm vcmi_f ib vdda vss}
-set trunk_nets {sum_p sum_n cs_top_p cs_top_n vcmi_f reset_b cs_reset_b cs_connect_b xn xp tail sink
-    vfp vfn vcasn vcasp vbn vload vcmfb dump cmt1 cmt2 cms1 cms2 nb5 replica_tail vrep zn zp yn yp
+# A dash is a grounded trunk that shields the two halves of a differential pair from each other
+set trunk_nets {sum_p - sum_n - cs_top_p - cs_top_n - vcmi_f reset_b cs_reset_b cs_connect_b xn - xp tail sink
+    vfp - vfn vcasn vcasp vbn vload vcmfb dump cmt1 cmt2 cms1 cms2 nb5 replica_tail vrep zn - zp yn - yp
     en enb run runb vcm ib vdda vss}
 
 # Height of a row above its diffusion's bottom
@@ -486,7 +508,7 @@ proc row_above {devices} {
         set height [expr {max($height, [device_height $device])}]
         lappend nets {*}$stripes
     }
-    return [expr {$height + 0.5 + [llength [lsort -unique $nets]] * $track_pitch + 0.2}]
+    return [expr {$height + 0.5 + [llength [track_order $nets]] * $track_pitch + 0.2}]
 }
 
 proc draw_opamp {y_start} {
@@ -502,17 +524,40 @@ proc draw_opamp {y_start} {
         set y [expr {[dict get $row bottom] - 1.4}]
     }
 
-    # Trunks, with the summing nodes and CS plates reaching up to their bars
+    # Trunks, with the summing nodes and CS plates reaching up to their bars, and grounded
+    # lines under each bar and between the halves of each pair
+    set shield_top [expr {[bar_y [lindex $top_nets end]] - 1.0}]
+    set names {}
     set extra [dict create]
+    set count 0
+    foreach net $trunk_nets {
+        if {$net eq "-"} {
+            set net shield_[incr count]
+            dict set extra $net [list $y $shield_top]
+        }
+        lappend names $net
+    }
     foreach net $top_nets {
         dict set extra $net [list [bar_y $net]]
     }
-    set spans [draw_trunks $drawn $trunk_nets -1.5 $extra]
+    set spans [draw_trunks $drawn $names -1.5 $extra]
+    set right 0
     foreach net $top_nets {
         lassign [dict get $spans $net] tx
         set by [bar_y $net]
         paint_box m2 [expr {$tx - 0.3}] [expr {$by - 0.15}] [bar_right $net] [expr {$by + 0.15}]
         paint_box via2 [expr {$tx - 0.15}] [expr {$by - 0.15}] [expr {$tx + 0.15}] [expr {$by + 0.15}]
+        set right [expr {max($right, [bar_right $net])}]
+    }
+    lassign [dict get $spans vss] ground_x
+    foreach net $top_nets {
+        set sy [expr {[bar_y $net] - 1.0}]
+        paint_box m2 [expr {$ground_x - 0.3}] [expr {$sy - 0.15}] $right [expr {$sy + 0.15}]
+        paint_box via2 [expr {$ground_x - 0.15}] [expr {$sy - 0.15}] [expr {$ground_x + 0.15}] [expr {$sy + 0.15}]
+    }
+    for {set index 1} {$index <= $count} {incr index} {
+        lassign [dict get $spans shield_$index] tx
+        paint_box via2 [expr {$tx - 0.15}] [expr {$shield_top - 0.15}] [expr {$tx + 0.15}] [expr {$shield_top + 0.15}]
     }
     foreach net $port_nets {
         lassign [dict get $spans $net] tx low high
@@ -542,7 +587,7 @@ proc bar_right {net} {
 # written where the generator's cell is flattened into its parent
 load fine_core_draw -silent
 draw_array
-set bottom [draw_opamp [expr {[bar_y cs_top_n] - 1.5}]]
+set bottom [draw_opamp [expr {[bar_y cs_top_n] - 2.0}]]
 puts "layout: rows down to $bottom"
 
 # Flatten and write

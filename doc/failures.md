@@ -101,3 +101,7 @@ The ratio bench first stepped each bottom-plate pair in turn without stepping ba
 ## Resistor implant missing from the GDS
 
 The layout script first ran Magic's DRC and then wrote the GDS. The DRC leaves its own output style selected, which has no resistor implant, so the extracted core held a res_generic_po where the schematic has a res_high_po and LVS failed. The script now writes the GDS and leaves DRC to the sign-off.
+
+## Fine core: the halves of each pair wired side by side
+
+In the first extracted core the summing-node bars ran 0.5 um apart for 200 um, and each row put the tracks of vfp and vfn, or of the pair's inner nodes, next to each other. The extraction gave 21 fF from sum_p to sum_n and 28 fF from vfp to vfn, and the fine loop's unity-gain frequency at tt fell from 113 MHz (schematic) to 99 MHz in the stability bench. The bars are now 2 um apart with a grounded line under each, a grounded trunk runs between the halves of each pair, and the rows put the two halves' tracks at opposite ends. The couplings fell to 7 fF and under 3 fF, and the frequency to 103 MHz at tt and 76 MHz at ss_hot (84 MHz on the schematic).
