@@ -425,10 +425,11 @@ set device_rows [list \
     vcmi_f [list \
         [list pmoslvt 0.35 10 [repeat reset_b 4] [alternate vcmi_f sum_p 5]] \
         [list pmoslvt 0.35 10 [repeat cs_connect_b 4] [alternate sum_p cs_top_p 5]] \
-        [list pmoslvt 0.35 10 [repeat cs_reset_b 6] [alternate vcmi_f cs_top_p 7]] \
-        [list pmoslvt 0.35 10 [repeat cs_reset_b 6] [alternate vcmi_f cs_top_n 7]] \
         [list pmoslvt 0.35 10 [repeat cs_connect_b 4] [alternate sum_n cs_top_n 5]] \
         [list pmoslvt 0.35 10 [repeat reset_b 4] [alternate vcmi_f sum_n 5]]] \
+    vdda [list \
+        [list pmoslvt 0.35 10 [repeat cs_reset_b 6] [alternate vcmi_f cs_top_p 7]] \
+        [list pmoslvt 0.35 10 [repeat cs_reset_b 6] [alternate vcmi_f cs_top_n 7]]] \
     vss [list \
         {nmos 0.2 12 {sum_n sum_p sum_p sum_n sum_n sum_p sum_p sum_n} {xn tail xp tail xn tail xp tail xn}} \
         [list nmos 0.4 10 [repeat vcasn 2] {xn vfn xn}] \
