@@ -130,3 +130,23 @@ Before the x common-mode pair moved to strong inversion, pm_coarse was 52.2 deg 
 - A3 at L = 0.35 um and W = 105 um (with MXR scaled) gave 67 to 77 deg and needed a smaller x swing, but the full-scale residue ended 11 % high at ss_cold and 6 % high at ss_hot.
 
 In the first and third cases the output common mode fell to 0.82 to 0.83 V during phi2a at ss_cold and A1 on the low side reached triode with vcn near 0.38 V. In the third, the summing nodes still held 34 mV of difference at the end of phi2a while vc stood 11 % high. A resistive x common-mode sense on the third variant (500 kohm and 20 fF per side) removed that fall but left the output common mode at 0.936 V at ss_cold and 1.013 V at ss_hot, probably because the total current of A3 grows with the square of the x swing and the output CMFB has only about 20 dB of loop gain. With the 4/1 x common-mode pair the margin is 55.8 deg at ff_cold and 57.5 to 64.4 deg at the other corners, without any of these changes. 25 fF MIM on xp and xn on top of it gave 59 deg at ff_cold, but the gain bench then read the +150 mV level 7.1 % short at ss_cold (0.4 % without), so the capacitors were left out.
+
+## Fine array: top-plate wiring beside the bottom-plate tracks
+
+The first drawn array ran each top-plate strap on metal4 in the channel beside the next column's bottom-plate tracks, split the CS columns by rows, and collected the bottom plates on buses just above the summing-node bars. In the extracted core the wiring added about 1.5 fF from the CS bottom plates to the summing nodes against 1 pF, and the ratio bench read a stage gain error of -0.18 % at tt against -0.005 % for the schematic. The array now has twelve columns of four units, each column one top-plate net, with its strap on metal5 over its own units. The bottom-plate buses sit above the array and the summing-node bars below it, and a grounded metal2 shield runs beside each column's tracks. The same bench reads +0.02 to +0.04 % over the five corners.
+
+## Fine array: edge rows against inner rows
+
+With C2F on the rows beside the dummies and C1F on the inner rows, the extracted C1F/C2F ratio came out 0.05 % high at tt. Each column pair now gives every capacitor as many units beside the dummies as inside.
+
+## Ratio bench: steps taken from different levels
+
+The ratio bench first stepped each bottom-plate pair in turn without stepping back, so each step started from another summing-node level. The opamp's input capacitance and the switch junctions change with that level, and the ratio read +0.02 % at tt but -0.12 % at ss_cold. Each pair now steps up and back before the next, so every step starts from the same voltages, and the five corners agree within 0.01 %.
+
+## Resistor implant missing from the GDS
+
+The layout script first ran Magic's DRC and then wrote the GDS. The DRC leaves its own output style selected, which has no resistor implant, so the extracted core held a res_generic_po where the schematic has a res_high_po and LVS failed. The script now writes the GDS and leaves DRC to the sign-off.
+
+## Fine core: the halves of each pair wired side by side
+
+In the first extracted core the summing-node bars ran 0.5 um apart for 200 um, and each row put the tracks of vfp and vfn, or of the pair's inner nodes, next to each other. The extraction gave 21 fF from sum_p to sum_n and 28 fF from vfp to vfn, and the fine loop's unity-gain frequency at tt fell from 113 MHz (schematic) to 99 MHz in the stability bench. The bars are now 2 um apart with a grounded line under each, a grounded trunk runs between the halves of each pair, and the rows put the two halves' tracks at opposite ends. The couplings fell to 7 fF and under 3 fF, and the frequency to 103 MHz at tt and 76 MHz at ss_hot (84 MHz on the schematic).
