@@ -253,56 +253,3 @@ C {lab_pin.sym} 2520 1910 0 0 {name=l130 lab=csb_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 1880 0 0 {name=CSBN4 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2940 1850 0 0 {name=l131 lab=cs_top_n}
 C {lab_pin.sym} 2940 1910 0 0 {name=l132 lab=csb_n}
-T {Bottom-plate parasitics and wire loads} 0 2260 0 0 0.4 0.4 {}
-C {capa.sym} 0 2400 0 0 {name=CBP1 m=1 value=25f lvs_ignore=open}
-C {lab_pin.sym} 0 2370 0 0 {name=l133 lab=c1a_p}
-C {lab_pin.sym} 0 2430 0 0 {name=l134 lab=vss}
-T {5% of 4 units} 60 2440 0 0 0.2 0.2 {}
-C {capa.sym} 420 2400 0 0 {name=CBP2 m=1 value=25f lvs_ignore=open}
-C {lab_pin.sym} 420 2370 0 0 {name=l135 lab=c1b_p}
-C {lab_pin.sym} 420 2430 0 0 {name=l136 lab=vss}
-C {capa.sym} 840 2400 0 0 {name=CBP3 m=1 value=50f lvs_ignore=open}
-C {lab_pin.sym} 840 2370 0 0 {name=l137 lab=c2_p}
-C {lab_pin.sym} 840 2430 0 0 {name=l138 lab=vss}
-T {5% of 8 units} 900 2440 0 0 0.2 0.2 {}
-C {capa.sym} 1260 2400 0 0 {name=CBP4 m=1 value=25f lvs_ignore=open}
-C {lab_pin.sym} 1260 2370 0 0 {name=l139 lab=csa_p}
-C {lab_pin.sym} 1260 2430 0 0 {name=l140 lab=vss}
-C {capa.sym} 1680 2400 0 0 {name=CBP5 m=1 value=25f lvs_ignore=open}
-C {lab_pin.sym} 1680 2370 0 0 {name=l141 lab=csb_p}
-C {lab_pin.sym} 1680 2430 0 0 {name=l142 lab=vss}
-C {capa.sym} 2100 2400 0 0 {name=CBN1 m=1 value=25f lvs_ignore=open}
-C {lab_pin.sym} 2100 2370 0 0 {name=l143 lab=c1a_n}
-C {lab_pin.sym} 2100 2430 0 0 {name=l144 lab=vss}
-C {capa.sym} 2520 2400 0 0 {name=CBN2 m=1 value=25f lvs_ignore=open}
-C {lab_pin.sym} 2520 2370 0 0 {name=l145 lab=c1b_n}
-C {lab_pin.sym} 2520 2430 0 0 {name=l146 lab=vss}
-C {capa.sym} 2940 2400 0 0 {name=CBN3 m=1 value=50f lvs_ignore=open}
-C {lab_pin.sym} 2940 2370 0 0 {name=l147 lab=c2_n}
-C {lab_pin.sym} 2940 2430 0 0 {name=l148 lab=vss}
-C {capa.sym} 0 2660 0 0 {name=CBN4 m=1 value=25f lvs_ignore=open}
-C {lab_pin.sym} 0 2630 0 0 {name=l149 lab=csa_n}
-C {lab_pin.sym} 0 2690 0 0 {name=l150 lab=vss}
-C {capa.sym} 420 2660 0 0 {name=CBN5 m=1 value=25f lvs_ignore=open}
-C {lab_pin.sym} 420 2630 0 0 {name=l151 lab=csb_n}
-C {lab_pin.sym} 420 2690 0 0 {name=l152 lab=vss}
-C {capa.sym} 840 2660 0 0 {name=CWP1 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 840 2630 0 0 {name=l153 lab=sum_p}
-C {lab_pin.sym} 840 2690 0 0 {name=l154 lab=vss}
-T {summing-node wire} 900 2700 0 0 0.2 0.2 {}
-C {capa.sym} 1260 2660 0 0 {name=CWN1 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 1260 2630 0 0 {name=l155 lab=sum_n}
-C {lab_pin.sym} 1260 2690 0 0 {name=l156 lab=vss}
-C {capa.sym} 1680 2660 0 0 {name=CWP2 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1680 2630 0 0 {name=l157 lab=cs_top_p}
-C {lab_pin.sym} 1680 2690 0 0 {name=l158 lab=vss}
-C {capa.sym} 2100 2660 0 0 {name=CWN2 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 2100 2630 0 0 {name=l159 lab=cs_top_n}
-C {lab_pin.sym} 2100 2690 0 0 {name=l160 lab=vss}
-C {capa.sym} 2520 2660 0 0 {name=CWP3 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 2520 2630 0 0 {name=l161 lab=vfp}
-C {lab_pin.sym} 2520 2690 0 0 {name=l162 lab=vss}
-T {output wire} 2580 2700 0 0 0.2 0.2 {}
-C {capa.sym} 2940 2660 0 0 {name=CWN3 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 2940 2630 0 0 {name=l163 lab=vfn}
-C {lab_pin.sym} 2940 2690 0 0 {name=l164 lab=vss}
