@@ -226,7 +226,7 @@ C {lab_pin.sym} 440 1390 0 0 {name=l84 lab=vdda}
 C {lab_pin.sym} 400 1360 0 0 {name=l85 lab=vcasp}
 C {lab_pin.sym} 440 1330 0 0 {name=l86 lab=vdda}
 C {lab_pin.sym} 440 1360 0 0 {name=l87 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1360 0 0 {name=MD0 L=0.5 W=75 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 840 1360 0 0 {name=MD0 L=0.5 W=72 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -235,7 +235,7 @@ C {lab_pin.sym} 860 1330 0 0 {name=l88 lab=enb}
 C {lab_pin.sym} 820 1360 0 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 860 1390 0 0 {name=l90 lab=enb}
 C {lab_pin.sym} 860 1360 0 0 {name=l91 lab=vss}
-T {dummy, its channel takes back the charge M0 puts on vbn leaving triode} 900 1400 0 0 0.2 0.2 {}
+T {dummy, its channel takes back the charge M0 puts on vbn leaving triode, 72 um balances the wake-up at ss_hot and ss_cold} 900 1400 0 0 0.2 0.2 {}
 T {Telescopic stage} 0 1480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1620 0 0 {name=M0 L=0.5 W=180 nf=18 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

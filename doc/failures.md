@@ -105,3 +105,7 @@ The fine loop's summing nodes get their DC level through the reset switch, biase
 ## CS top-plate switches opening later than the next stage's
 
 The CS top-plate switches first moved into the vcmi_f well with the other summing-node switches. Without body effect they opened at a higher gate voltage, about 30 to 50 ps later than the next stage's top-plate switches, which keep their bulk on vdda. The boot switches that sample vc start to pull it about 150 ps before either top-plate switch opens (vc fell by 12 mV and its common mode by 170 mV at tt in a scratch copy of the gain bench), so CS held a smaller vc than the next stage, and the gain bench read +0.116 % at tt against +0.067 % with the bulk back on vdda. The CS top-plate switches keep their vdda bulk, at 370 ohm at ss_cold, which still settles CS within phi2a.
+
+## Fine opamp wake-up after the tail level moved
+
+With the tail at 0.23 V, the wakeup bench read 10.3 mV at ss_cold (limit 10 mV) on commit 7ec6321. The output common mode rose to 0.90 V 5 ns after en and then sagged by 27 mV while vbn recovered from its turn-on kick, because the dummy MD0 had been sized for the old tail swing of about 0.37 V. MD0 now is 72 um wide instead of 75 um, which gives 5.8 mV at ss_cold and 7.4 mV at ss_hot. The wake-up error moves by about 1.5 mV per micrometre of MD0, with opposite signs at the two corners, so the margin is small.
