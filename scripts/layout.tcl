@@ -458,7 +458,7 @@ set device_rows [list \
         {nmos 0.2 2.5 {vcmi_f} {replica_tail vdda}} \
         {res 0.35 15 {nb5} {replica_tail}} \
         {nmos 0.4 2 {vcasn} {nb5 vcasn}} \
-        [list nmos 0.5 9.375 [repeat vbn 8] [repeat enb 9]] \
+        [list nmos 0.5 9 [repeat vbn 8] [repeat enb 9]] \
         {nmos 5 10 {vbn} {vss vss}} \
         {nmos 10 10 {vcasn} {vss vss}}] \
     vdda [list \

@@ -150,3 +150,7 @@ The layout script first ran Magic's DRC and then wrote the GDS. The DRC leaves i
 ## Fine core: the halves of each pair wired side by side
 
 In the first extracted core the summing-node bars ran 0.5 um apart for 200 um, and each row put the tracks of vfp and vfn, or of the pair's inner nodes, next to each other. The extraction gave 21 fF from sum_p to sum_n and 28 fF from vfp to vfn, and the fine loop's unity-gain frequency at tt fell from 113 MHz (schematic) to 99 MHz in the stability bench. The bars are now 2 um apart with a grounded line under each, a grounded trunk runs between the halves of each pair, and the rows put the two halves' tracks at opposite ends. The couplings fell to 7 fF and under 3 fF, and the frequency to 103 MHz at tt and 76 MHz at ss_hot (84 MHz on the schematic).
+
+## Fine opamp wake-up after the tail level moved
+
+With the tail at 0.23 V, the wakeup bench read 10.3 mV at ss_cold (limit 10 mV) on commit 7ec6321. The output common mode rose to 0.90 V 5 ns after en and then sagged by 27 mV while vbn recovered from its turn-on kick, because the dummy MD0 had been sized for the old tail swing of about 0.37 V. MD0 now is 72 um wide instead of 75 um, which gives 5.8 mV at ss_cold and 7.4 mV at ss_hot. The wake-up error moves by about 1.5 mV per micrometre of MD0, with opposite signs at the two corners, so the margin is small.
