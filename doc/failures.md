@@ -88,7 +88,7 @@ The threshold bench kept the `.temp 27` and model lines of its standalone versio
 
 ## Coarse bias nodes slow after power-up
 
-In the stage runs the first two measured conversions after reset carried coarse errors of 3 to 9 % at tt and about 45 % at ss_cold. A power-up run of stage_core with bench phases (ramped supplies, 0.27 us of reset, seven conversions) showed the cause. The decoupling capacitors of ota_coarse sat on the rail that put each bias node on the weak side of its diode at power-up. ib (1 pF to vdda) was lifted to vdda by the ramp and then discharged by the 10 uA sink, vbn (2 pF to vss) was charged by 10 uA from ground after that, and vxref (2 pF to vdda) then fell at 10 uA from vdda. The chain took about 450 ns at tt, so vxref was still at 1.41 V against 0.77 V when the first conversion began, and xp and xn started far from their operating point. Each capacitor now sits on the other rail, so that the diode of each node (MREF, MBN, MXR) drives it to its level at power-up. In the same run after the change, every bias node of ota_coarse was within 12 mV of its level in the seventh conversion when the first conversion began.
+In the stage runs the first two measured conversions after reset carried coarse errors of 3 to 9 % at tt and about 45 % at ss_cold. A power-up run of stage_core with bench phases (ramped supplies, 0.27 us of reset, seven conversions) showed the cause. The decoupling capacitors of ota_coarse sat on the rail that put each bias node on the weak side of its diode at power-up. ib (1 pF to vdda) was lifted to vdda by the ramp and then discharged by the 10 uA sink, vbn (2 pF to vss) was charged by 10 uA from ground after that, and vxref (2 pF to vdda) then fell at 10 uA from vdda. The chain took about 450 ns at tt, so vxref was still at 1.41 V against 0.77 V when the first conversion began, and xp and xn started far from their operating point. Each capacitor now sits on the other rail, so that the diode of each node (MREF, MBN, MXR) drives it to its level at power-up. In the same run after the change, every bias node of ota_coarse was within 12 mV of its level in the seventh conversion when the first conversion began. With the later changes to the x path as well, a ten-conversion power-up run at ss_cold repeated the levels +-780 mV in the third and fourth and again in the seventh and eighth conversions, and their coarse errors agreed within 0.1 % (-2.7 % and -3.4 %, then -2.6 % and -3.5 %). The stage bench at ss_cold read -2.2 % and -2.6 % for its first two measured levels, which were 45 % short before.
 
 ## Coarse reset level slewing behind its buffer
 
