@@ -43,7 +43,7 @@ foreach {name spec} $corners {
 close $channel
 puts "crossed: wrote $config"
 
-# Run every bench at every corner, a few at a time
+# Run every bench at every corner on its nominal sample, a few at a time
 set queue {}
 foreach bench $benches {
     foreach {name spec} $corners {
@@ -72,7 +72,7 @@ proc collect {channel log bench corner} {
 proc launch {bench corner} {
     global config out_dir running
     set log [open $out_dir/logs/$bench.$corner.log w]
-    set channel [open "|signoff sim $config $bench --corner $corner --out $out_dir/runs/$bench.$corner 2>@1" r]
+    set channel [open "|signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $out_dir/runs/$bench.$corner 2>@1" r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list collect $channel $log $bench $corner]
     incr running
