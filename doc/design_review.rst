@@ -56,12 +56,12 @@ The plan was reviewed before design work by reading it against the specification
      - Boosted gates exceed 1.8 V to the substrate.
      - Reliability
      - Vgs, Vgd and Vds within 1.89 V at every instant. Gate-to-bulk beyond that only while the channel is inverted.
-     - Later (``make stress``).
+     - ``make stress`` prints every boot_switch device's peak Vgs, Vgd, Vds, gate-to-bulk and gate-to-bulk without a channel at ff_cold and ff_hot with ±1.0 V inputs, and lists each one over 1.89 V. Not met yet: see the failures log (boot switch stress).
    * - R10
      - No bench starts from reset, drives over-range or sits on a threshold.
      - Margin not shown
-     - The stage bench starts from ramped supplies and an rst_n pulse.
-     - Stage bench (reset start). ``make limits`` is later.
+     - The stage bench starts from ramped supplies and an rst_n pulse. ``make limits`` runs the stage from reset at the four extreme corners with full scale, ±1.0 V over range and one conversion on each trip point that the threshold bench measures at that corner.
+     - Stage bench (reset start). ``make limits`` prints the first conversion after reset from which every conversion in range meets 0.78 mV, and the worst error after an over-range one.
    * - R11
      - The 30 MS/s stretch missed at the plan's own numbers.
      - Stretch row
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reading it against the specification
      - The residue row never ran with the extracted fine core, so 2 fF of routing across CS (0.8 mV input-referred) would pass every row.
      - Blocks residue
      - Once fine_core is drawn, the stage bench must include the netlist extracted in the same CI run at every corner, fail when it is missing, and print which view it used.
-     - Later (layout). Listed in signoff/pending.
+     - fine_core has its layout key in signoff/enkstage.toml, so every bench simulates the core that signoff extracts in the same run, and signoff names the schematic cells it used in place of a layout. signoff/fine_core.toml signs off the drawn core (DRC, LVS, and the ratio bench on the extracted core).
    * - S2
      - The SNDR row samples ideally, so a boot switch whose on-resistance moves with the level passes every row.
      - Blocks sndr
@@ -82,6 +82,26 @@ The plan was reviewed before design work by reading it against the specification
      - Hides threshold misses
      - The threshold bench changes only the input source with ``alter`` inside one run, so one draw answers every step.
      - Threshold bench. Shown once in a scratch run with the mismatch models: a comparator input device's delvto printed the same value at every step of the search, for each of ten seeds.
+   * - T1
+     - The fine summing-node and CS switches were plain lvt PMOS near 0.98 V, 810 ohm at ss_cold, so the summing node kept part of the previous conversion (67.5 mV at ss_cold).
+     - Blocks function and residue at ss_cold
+     - The reset and CS connect switches sit in an n-well at vcmi_f, with 0.48 V of overdrive at ss_cold, and the reset switches are 40 um wide. The CS top-plate reset switches keep their vdda bulk, matched to the next stage's top-plate switches. ``make switches`` sweeps them over the levels that the bias cell gives.
+     - fine_reset bench (summing node's residual at the end of phi1 after a full-scale step, every corner), ``make switches``, and the stage at ss_cold.
+   * - T2
+     - vcasn came from a diode over a poly resistor, so the fine stack had no headroom at ss_hot and 0.09 V for the input pair at ff_hot.
+     - Blocks function and residue at ss_hot and ff
+     - vcmi_f is a replica of the input device over the tail level, and vcasn follows vcmi_f through replicas of the input device and the cascode.
+     - fine_headroom bench (worst Vds - Vdsat of the stack with vf at ±0.15 V per side, every corner), and the stage at ss_hot and ff_hot.
+   * - T3
+     - The first conversions after reset left vc 3 to 9 % short at tt and 45 % at ss_cold.
+     - Eats the residue margin at every corner
+     - The coarse opamp's bias decoupling sits on the rail that lets each diode drive its node at power-up, and vcmi_c has a two-stage buffer.
+     - Coarse error per level in the stage bench, and ``make limits`` (first good conversion after reset).
+   * - T4
+     - The coarse reset level sagged under its own switches (0.98 to 0.86 V at ss_cold), and the wakeup bench fed it from an ideal source.
+     - Blocks wakeup_coarse and the 30 MS/s stretch
+     - A two-stage buffer holds vcmi_c within 2.2 mV of its level at 30 MS/s at ss_cold, and the wakeup bench takes vcmi_c and the coarse bias from the bias cell.
+     - wakeup bench at ss_hot and ss_cold, and stage30.
    * - T5
      - At reltol = 1e-3 single residues moved by up to 1 mV input-referred against 1e-4, and nothing showed how far 1e-4 was from a converged answer.
      - Every residue and gain figure

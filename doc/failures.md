@@ -154,3 +154,7 @@ In the first extracted core the summing-node bars ran 0.5 um apart for 200 um, a
 ## Fine opamp wake-up after the tail level moved
 
 With the tail at 0.23 V, the wakeup bench read 10.3 mV at ss_cold (limit 10 mV) on commit 7ec6321. The output common mode rose to 0.90 V 5 ns after en and then sagged by 27 mV while vbn recovered from its turn-on kick, because the dummy MD0 had been sized for the old tail swing of about 0.37 V. MD0 now is 72 um wide instead of 75 um, which gives 5.8 mV at ss_cold and 7.4 mV at ss_hot. The wake-up error moves by about 1.5 mV per micrometre of MD0, with opposite signs at the two corners, so the margin is small.
+
+## Boot switch: device voltages over 1.89 V at the fast corners
+
+`make stress` runs one boot switch in its sampling place, fed through 50 ohm with ±1.0 V differential inputs, and prints every device's peak voltages. At ff_cold two devices reach 2.10 V (M14) and 2.08 V (M9) across drain and source at turn-off, and at ff_hot 2.07 V (M9). Another 40 or so device voltages, most of them on the logic-level nodes, reach 1.91 to 1.98 V on the fast edges of the switch's own drive, because the kit buffer's output overshoots the 1.89 V supply. Gate-to-bulk without a channel stays at 1.89 V at most. This is not fixed yet: the cell's turn-off sequence must keep M9 and M14 under 1.89 V, and the logic nodes need slower edges or a clamp.
