@@ -89,3 +89,7 @@ The threshold bench kept the `.temp 27` and model lines of its standalone versio
 ## Noise bench: boot switches without boost
 
 The noise bench closed the flip and next-stage boot switches by their `on` input at an operating point, where a boot switch holds no boost. At ss_cold their pass devices barely conducted, so the fine loop was nearly open and the estimate read 10.3 mV (0.22 mV at tt). Each closed boot switch is now its pass device with the gate at vdd + 0.9 V, as in the stability bench, and the bench prints the closed-loop gain from the sampled input, which must be 2. With that change `signoff sim signoff/enkstage.toml noise` read 0.163 mV at tt and 0.144 mV at ss_cold, with a gain of 1.985 to 1.994 at every corner.
+
+## Stage offset with mismatch
+
+`make mc SAMPLES=2 JOBS=1` on commit fa228a9 ran the stage at tt with mismatch. Both samples missed all 16 levels (residue_err_mv = 4.94 with seed 1 and 5.34 with seed 2), while the run without mismatch converted every level (0.55 mV). In both samples the residue sits above its ideal value on every level, by 2.4 to 3.2 mV on the first level and by 4.5 to 5.4 mV from the fourth level on, so it is a slowly settling offset and not a gain error. The same sign in both samples points at something common to the mismatch runs rather than a random offset. The cause has not been found yet, and no fix has been made. The residue post-processor counts such an offset as missed levels.
