@@ -237,7 +237,7 @@ The stage bench was run in the same way at tt from the deck that ``signoff sim s
      - 1.0899
      - 0.4091
      - 1263
-   * - reltol=3e-5 klu (this commit)
+   * - reltol=3e-5 klu (commit 10d4b05 onwards)
      - 0.5507
      - 0.015 (levels 0, 1, 8 and 9)
      - 1.0901
@@ -249,14 +249,8 @@ The stage bench was run in the same way at tt from the deck that ``signoff sim s
      - 1.0908
      - 0.4085
      - 873
-   * - reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-16 klu
-     - @TIGHT_RES@
-     - @TIGHT_DELTA@
-     - @TIGHT_POWER@
-     - @TIGHT_GAP@
-     - @TIGHT_CPU@
 
-Every level is converted in each run. Between 1e-4 and 3e-5 every residue moves by at most 0.015 mV input-referred and the largest one (level 1, −780 mV) by 0.013 mV, within the 0.05 mV bound.
+A stage run at reltol = 1e-5 with abstol = 1e-13, vntol = 1e-7 and chgtol = 1e-16 (KLU) was stopped unfinished after 115 minutes of CPU, so the stage's own distance from a converged answer is not shown yet. The gain bench's survey stands in for it. Every level is converted in each run above. Between 1e-4 and 3e-5 every residue moves by at most 0.015 mV input-referred and the largest one (level 1, −780 mV) by 0.013 mV, within the 0.05 mV bound. ``make corners CORNERS=tt JOBS=1`` on commit fa228a9, which runs the committed bench through signoff, printed the same figures as the 3e-5 run to the last digit (residue_err_mv = 0.55066) in 1472 s of CPU.
 
 Noise estimate
 --------------
@@ -360,7 +354,7 @@ The first whole CI run (commit 80329e7, ``.ci/run`` in a fresh clone, 8 cores, e
      - not built
      - about 5
 
-The stage figures come from the scratch runs of the previous section. The stage30, gain, threshold, wakeup, stability and noise figures come from ``signoff sim signoff/enkstage.toml BENCH --corner C`` (``--samples 2 -j 1`` for gain and threshold), with the old figures from the same command on a copy of the configuration without ``klu``.
+The stage figures come from the scratch runs of the previous section. On commit d2a954b the stage bench took 21 minutes of CPU at tt, against the 33 minutes recorded with the first cut. The stage30, gain, threshold, wakeup, stability and noise figures come from ``signoff sim signoff/enkstage.toml BENCH --corner C`` (``--samples 2 -j 1`` for gain and threshold), with the old figures from the same command on a copy of the configuration without ``klu``.
 
 Counting the later runs, CI needs about 290 CPU-minutes, against about 215 without them. On 2 cores with two runs at once that is about 145 minutes, over the 100-minute aim and the 120-minute limit. On 8 cores, with runs taking two to three times their CPU time under full load, it is about 75 to 110 minutes, set by the slow-corner stage runs, which start with the others and take about 45 minutes each. The aims are not met yet.
 
