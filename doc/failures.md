@@ -158,3 +158,7 @@ With the tail at 0.23 V, the wakeup bench read 10.3 mV at ss_cold (limit 10 mV) 
 ## Boot switch: device voltages over 1.89 V at the fast corners
 
 `make stress` runs one boot switch in its sampling place, fed through 50 ohm with ±1.0 V differential inputs, and prints every device's peak voltages. At ff_cold two devices reach 2.10 V (M14) and 2.08 V (M9) across drain and source at turn-off, and at ff_hot 2.07 V (M9). Another 40 or so device voltages, most of them on the logic-level nodes, reach 1.91 to 1.98 V on the fast edges of the switch's own drive, because the kit buffer's output overshoots the 1.89 V supply. Gate-to-bulk without a channel stays at 1.89 V at most. This is not fixed yet: the cell's turn-off sequence must keep M9 and M14 under 1.89 V, and the logic nodes need slower edges or a clamp.
+
+## Stage offset with mismatch
+
+`make mc SAMPLES=2 JOBS=1` on commit fa228a9 ran the stage at tt with mismatch. Both samples missed all 16 levels (residue_err_mv = 4.94 with seed 1 and 5.34 with seed 2), while the run without mismatch converted every level (0.55 mV). In both samples the residue sits above its ideal value on every level, by 2.4 to 3.2 mV on the first level and by 4.5 to 5.4 mV from the fourth level on, so it is a slowly settling offset and not a gain error. The same sign in both samples points at something common to the mismatch runs rather than a random offset. The cause has not been found yet, and no fix has been made. The residue post-processor counts such an offset as missed levels.
