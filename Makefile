@@ -57,6 +57,11 @@ $(LAYOUT): scripts/layout.tcl | tools
 	  > $(@D)/layout.log 2>&1 || { tail -n 20 $(@D)/layout.log; exit 1; }
 	@grep "^layout: fine_core" $(@D)/layout.log || { tail -n 20 $(@D)/layout.log; exit 1; }
 
+# Picture of the drawn core for the documents; needs KLayout's Python module
+PYTHON_EXE ?= python3
+doc/fine_core_layout.png: $(LAYOUT) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 # Layout against schematic through Magic and netgen, then the extracted core in its ratio bench
 lvs: build
 	signoff extract signoff/fine_core.toml fine_core
