@@ -53,9 +53,9 @@ The smallest phase gap measured by the stage bench was 0.41 ns at tt, 0.32 ns at
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT` (sky130A), xschem, ngspice, Yosys, OpenROAD, Tcl and the `signoff` command. `signoff` is the project's sign-off tool and must be installed. Only a run whose last line is SIGNOFF PASS is signed off. A make target stops with a message naming the kit or tool that is missing.
+You need the SKY130 PDK under `PDK_ROOT` (sky130A), xschem, ngspice, Magic, netgen, Yosys, OpenROAD, Tcl and the `signoff` command. `signoff` is the project's sign-off tool and must be installed. Only a run whose last line is SIGNOFF PASS is signed off. A make target stops with a message naming the kit or tool that is missing.
 
-Build the netlists and run the whole stage at the typical corner:
+Build the netlists, the sequencer and the fine core's layout, and run the whole stage at the typical corner:
 
     make build && make typ
 
@@ -63,7 +63,18 @@ Run the project's own tests:
 
     make check
 
-`make switches` sweeps the on-resistance of every switch type over the signal range at ss_cold. CI (`.ci/run`) installs what it uses, runs `make check`, and then runs `signoff run` on each configuration in signoff/. What is not met or not built yet is listed in signoff/pending.
+| Target | What it runs |
+|---|---|
+| `make layout` | Draws fine_core in Magic (scripts/layout.tcl) and writes build/layout/fine_core.gds |
+| `make lvs` | Extracts the drawn core and matches it with netgen (`signoff extract`), then runs the ratio bench on the extracted core |
+| `make corners` | The stage bench at the five corners |
+| `make mc` | The stage bench at tt over fixed-seed mismatch samples (`SAMPLES`, 10 by default) |
+| `make limits` | The stage from reset at the four extreme corners with full scale, ±1.0 V over range and one conversion on each measured trip point |
+| `make stress` | Peak voltages across every boot_switch device with ±1.0 V inputs at ff_cold and ff_hot |
+| `make crossed` | The block benches at skewed, low-supply and crossed-passive corners outside the locked set |
+| `make switches` | On-resistance of every switch type over the levels that the bias cell gives, at ss_cold |
+
+CI (`.ci/run`) installs what it uses, runs `make check`, and then runs `signoff run` on each configuration in signoff/: enkstage.toml for the stage and fine_core.toml for the drawn core. What is not met or not built yet is listed in signoff/pending.
 
 ## Layout of the sources
 
@@ -73,6 +84,7 @@ Run the project's own tests:
 | spice/ | Levels above the leaves: mdac_coarse, mdac_fine, subadc, stage_core, enkstage |
 | rtl/ | The sequencer, seq |
 | benches/ | ngspice testbenches |
-| scripts/ | Netlisting, synthesis and the residue post-processor |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review and design failures |
+| scripts/ | Netlisting, synthesis, the fine core's layout, and the residue, limits and stress post-processors |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| tests/ | The project's own tests, their inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | Design review, design failures and the layout picture (made by scripts/layout_png.py) |
