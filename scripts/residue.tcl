@@ -258,6 +258,49 @@ proc residue::gain_error {result vref} {
     return [expr {($gain / 2.0 - 1.0) * 100.0}]
 }
 
+# Summarise conversions counted from reset: {index vin code vc vf residue error_mv miss} each.
+# A conversion is over range when its input lies beyond full scale. The first good conversion is
+# the first from which every conversion in range meets the limit; the recovery error is the worst
+# error of a conversion in range that follows one over range.
+proc residue::limits {levels limit range} {
+    if {![llength $levels]} {
+        error "no conversion to summarise"
+    }
+    set first_good ""
+    set recovery {}
+    set worst_after 0.0
+    set previous_over 0
+    set over_count 0
+    for {set k [expr {[llength $levels] - 1}]} {$k >= 0} {incr k -1} {
+        lassign [lindex $levels $k] index vin code vc vf residue error_mv
+        if {abs($vin) > $range + 1e-6} continue
+        if {$error_mv > $limit} break
+        set first_good $index
+    }
+    foreach level $levels {
+        lassign $level index vin code vc vf residue error_mv
+        set over [expr {abs($vin) > $range + 1e-6}]
+        if {$over} {
+            incr over_count
+        } elseif {$previous_over} {
+            lappend recovery [list $index $error_mv]
+        }
+        set previous_over $over
+        if {!$over && $first_good ne "" && $index >= $first_good && $error_mv > $worst_after} {
+            set worst_after $error_mv
+        }
+    }
+    set recovery_worst 0.0
+    foreach item $recovery {
+        set recovery_worst [expr {max($recovery_worst, [lindex $item 1])}]
+    }
+    if {$over_count && ![llength $recovery]} {
+        error "no conversion in range follows one over range"
+    }
+    return [dict create first_good $first_good recovery $recovery recovery_worst $recovery_worst \
+        worst_after $worst_after over_count $over_count]
+}
+
 proc residue::report {result mode} {
     puts [format "%5s %10s %4s %10s %10s %10s %10s %5s" level vin_mV D vc_mV vf_mV res_mV err_mV miss]
     foreach level [dict get $result levels] {
@@ -275,7 +318,7 @@ proc residue::report {result mode} {
     puts [format "max_gap_ns = %.4f" [expr {[dict get $result max_gap] * 1e9}]]
 }
 
-# Command line: residue.tcl ?-gain? ?-warmup N? ?-measured N? ?-vref V? ?FILE?
+# Command line: residue.tcl ?-gain|-limits? ?-warmup N? ?-measured N? ?-vref V? ?FILE?
 if {[info exists argv0] && [file tail $argv0] eq "residue.tcl"} {
     set mode residue
     set warmup 2
@@ -287,6 +330,7 @@ if {[info exists argv0] && [file tail $argv0] eq "residue.tcl"} {
         set arguments [lassign $arguments option]
         switch -- $option {
             -gain     { set mode gain; set warmup 1; set measured 2 }
+            -limits   { set mode limits; set warmup 0; set measured 18 }
             -warmup   { set arguments [lassign $arguments warmup] }
             -measured { set arguments [lassign $arguments measured] }
             -vref     { set arguments [lassign $arguments vref] }
@@ -308,6 +352,21 @@ if {[info exists argv0] && [file tail $argv0] eq "residue.tcl"} {
         residue::fail $result
     }
     residue::report $result $mode
+    if {$mode eq "limits"} {
+        if {[catch {residue::limits [dict get $result levels] 0.78 $residue::range} summary]} {
+            residue::fail $summary
+        }
+        set first [dict get $summary first_good]
+        if {$first eq ""} {
+            puts "residue: no conversion in range meets 0.78 mV from some point on"
+        }
+
+        # Conversions count from one after reset
+        puts [format "first_good_conversion = %d" [expr {$first eq "" ? -1 : $first + 1}]]
+        puts [format "recovery_err_mv = %.5f" [dict get $summary recovery_worst]]
+        puts [format "settled_err_mv = %.5f" [dict get $summary worst_after]]
+        puts [format "over_range_conversions = %d" [dict get $summary over_count]]
+    }
     if {$mode eq "gain"} {
         if {[catch {residue::gain_error $result $vref} error_pct]} {
             residue::fail $error_pct

@@ -3,14 +3,19 @@
 
 namespace eval stress {}
 
-# Read the MOSFETs of one subcircuit: name, drain, gate, source, bulk, model
-proc stress::devices {path cell} {
+proc stress::text {path what} {
     if {![file readable $path]} {
-        error "no netlist $path"
+        error "no $what $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read the MOSFETs of one subcircuit: name, drain, gate, source, bulk, model
+proc stress::devices {path cell} {
+    set text [stress::text $path netlist]
 
     # Join continuation lines
     regsub -all {\n\+} $text " " text
@@ -80,12 +85,7 @@ proc stress::measures {path cell instance outer} {
 
 # Read the peaks that a run printed, device by device
 proc stress::peaks {path instance} {
-    if {![file readable $path]} {
-        error "no run log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [stress::text $path "run log"]
     set quantities {vgs vgd vds vgb vgb_off}
     set peaks [dict create]
     foreach line [split $text "\n"] {
