@@ -71,6 +71,7 @@ Run the project's own tests:
 | `make mc` | The stage bench at tt over fixed-seed mismatch samples (`SAMPLES`, 10 by default) |
 | `make limits` | The stage from reset at the four extreme corners with full scale, ±1.0 V over range and one conversion on each measured trip point |
 | `make stress` | Peak voltages across every boot_switch device with ±1.0 V inputs at ff_cold and ff_hot |
+| `make headroom` | Vds - Vdsat of every device of the fine stack in phi2b at the five corners, on the schematic |
 | `make crossed` | The block benches at skewed, low-supply and crossed-passive corners outside the locked set |
 | `make switches` | On-resistance of every switch type over the levels that the bias cell gives, at ss_cold |
 
