@@ -315,6 +315,77 @@ The noise bench holds the fine MDAC in phi2b at an operating point and adds the 
 
 The 10.3 mV that the first cut read at ss_cold came from the unboosted switches. The ff_hot figure is the bench's own: the summing nodes hold their DC level through a reset device at 10 pA, and at 125 C and ff the leakage on those nodes moves that path's corner into the band, so the closed-loop gain is 1.48 at 1 kHz and 0.22 at 100 Hz (a scratch copy of the ff_hot run). Below a few kHz the loop is then open, and the output density reaches 123 µV/√Hz at 1 kHz, against 7.4 µV/√Hz at 10 kHz, which makes up nearly all of the 1.73 mV. The stage resets its summing nodes every conversion, so the open loop below a few kHz belongs to the bench and not to the circuit, but the estimate still integrates from 1 kHz. The row is a stretch row and gates nothing.
 
+Crossed corners
+---------------
+
+The locked corners pair slow devices with high passives and fast devices with low ones. The block benches were also run once, outside CI, at nine corners that cross them, with ``make crossed`` (scripts/crossed.tcl, which writes a configuration on top of signoff/enkstage.toml and runs each bench at each corner on its nominal sample). The run was made on the merged design of this issue before the final commit, with the extracted fine core. The supply is 1.71 V except at ff_high_rc and ff_high_rc_cold (1.89 V), and "low" and "high" name the resistor and capacitor corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, temperature, passives
+     - gain_err_pct
+     - pm_coarse (deg)
+     - Wake-up error, coarse / fine (mV)
+     - Threshold error (mV)
+   * - sf_cold
+     - sf, -40 C
+     - -0.465
+     - 58.2
+     - 18.2 / 10.5
+     - 10.9
+   * - sf_hot
+     - sf, 125 C
+     - -0.083
+     - 63.5
+     - 11.7 / 35.5
+     - 7.8
+   * - fs_cold
+     - fs, -40 C
+     - +0.524
+     - 53.6
+     - 8.7 / 51.7
+     - 10.9
+   * - fs_hot
+     - fs, 125 C
+     - +0.128
+     - 61.4
+     - 32.2 / 30.1
+     - 10.9
+   * - ff_lowv
+     - ff, 125 C
+     - +0.158
+     - 60.1
+     - 9.9 / 32.4
+     - 7.8
+   * - ss_low_rc
+     - ss, -40 C, low
+     - -0.498
+     - 61.4
+     - 16.3 / 17.9
+     - 14.1
+   * - ss_low_rc_hot
+     - ss, 125 C, low
+     - -0.087
+     - 67.2
+     - 18.9 / 37.4
+     - 14.1
+   * - ff_high_rc
+     - ff, 125 C, high
+     - +0.438
+     - 59.8
+     - 12.0 / 30.7
+     - 4.7
+   * - ff_high_rc_cold
+     - ff, -40 C, high
+     - +0.138
+     - 51.8
+     - 44.0 / 21.3
+     - 4.7
+
+What failed there: pm_coarse falls under 55 deg at fs_cold and ff_high_rc_cold, the wake-up errors of both opamps exceed 10 mV at most of these corners (slow devices with low passives among them, which is a slow corner the specification's wake-up row covers), and the gain error reaches ±0.5 %, as it does at the locked slow-cold and fast corners, so the residue would miss there too. The fine summing node's residual stays under 0.01 mV, the fine loop keeps 92 to 96 deg, and the threshold error stays under 15 mV. The noise estimate (stretch) exceeds 0.35 mV at the hot crossed corners for the reason given under Noise estimate. None of these is mended yet; they are listed with the open rows.
+
 CPU time
 --------
 
