@@ -318,7 +318,7 @@ The 10.3 mV that the first cut read at ss_cold came from the unboosted switches.
 Crossed corners
 ---------------
 
-The locked corners pair slow devices with high passives and fast devices with low ones. The block benches were also run once, outside CI, at nine corners that cross them, with ``make crossed`` (scripts/crossed.tcl, which writes a configuration on top of signoff/enkstage.toml and runs each bench at each corner on its nominal sample). The run was made on the merged design of this issue before the final commit, with the extracted fine core. The supply is 1.71 V except at ff_high_rc and ff_high_rc_cold (1.89 V), and "low" and "high" name the resistor and capacitor corners.
+The locked corners pair slow devices with high passives and fast devices with low ones. The block benches were also run once, outside CI, at nine corners that cross them, with ``make crossed`` (scripts/crossed.tcl, which writes a configuration on top of signoff/enkstage.toml and runs each bench at each corner on its nominal sample). The run was made on the merged circuits of this issue with the extracted fine core, before the benches took reltol = 3e-5 and KLU (see Simulator tolerance), which moves the gain by about 0.006 %. The supply is 1.71 V except at ff_high_rc and ff_high_rc_cold (1.89 V), and "low" and "high" name the resistor and capacitor corners.
 
 .. list-table::
    :header-rows: 1
