@@ -203,25 +203,30 @@ set track_pitch 0.6
 set track_width 0.3
 set trunk_pitch 0.9
 
-# Track order in a row: the halves of a differential pair go to opposite ends, so that no
-# two of its tracks run side by side
+# Track order in a row: each differential pair side by side between grounded tracks
+# (vss#1, vss#2 and on), nearest the row, so that both halves see the same neighbours and
+# every other net's stubs cross both alike. Other nets follow beyond the last shield.
 set pair_first {sum_p cs_top_p vfp xp zp yp cmt1 cms1}
 set pair_last {sum_n cs_top_n vfn xn zn yn cmt2 cms2}
 proc track_order {nets} {
     global pair_first pair_last
-    set first {}
-    set middle {}
-    set last {}
-    foreach net [lsort -unique $nets] {
-        if {$net in $pair_first} {
-            lappend first $net
-        } elseif {$net in $pair_last} {
-            lappend last $net
-        } else {
-            lappend middle $net
+    set nets [lsort -unique $nets]
+    set result {}
+    set shields 0
+    foreach first $pair_first last $pair_last {
+        set present [lmap net [list $first $last] {expr {$net in $nets ? $net : [continue]}}]
+        if {![llength $present]} continue
+        lappend result vss#[incr shields] {*}$present
+    }
+    if {$shields} {
+        lappend result vss#[incr shields]
+    }
+    foreach net $nets {
+        if {$net ni $pair_first && $net ni $pair_last} {
+            lappend result $net
         }
     }
-    return [concat $first $middle [lreverse $last]]
+    return $result
 }
 
 # Draw one row of devices side by side, each a list {type length width fingers stripes}:
@@ -363,7 +368,8 @@ proc draw_trunks {rows trunk_nets x_start extra} {
         incr index
     }
     foreach row $rows {
-        dict for {net runs} [dict get $row tracks] {
+        dict for {track runs} [dict get $row tracks] {
+            set net [expr {[string match vss#* $track] ? "vss" : $track}]
             if {![dict exists $spans $net]} {
                 error "no trunk for net $net"
             }

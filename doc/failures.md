@@ -162,3 +162,7 @@ With the tail at 0.23 V, the wakeup bench read 10.3 mV at ss_cold (limit 10 mV) 
 ## Stage offset with mismatch
 
 `make mc SAMPLES=2 JOBS=1` on commit fa228a9 ran the stage at tt with mismatch. Both samples missed all 16 levels (residue_err_mv = 4.94 with seed 1 and 5.34 with seed 2), while the run without mismatch converted every level (0.55 mV). In both samples the residue sits above its ideal value on every level, by 2.4 to 3.2 mV on the first level and by 4.5 to 5.4 mV from the fourth level on, so it is a slowly settling offset and not a gain error. The same sign in both samples points at something common to the mismatch runs rather than a random offset. The cause has not been found yet, and no fix has been made. The residue post-processor counts such an offset as missed levels.
+
+## Fine core: a clock wired beside one half of each pair
+
+In the whole CI rehearsal of the first drawn core, every level at every corner missed, with the fine output about 5 mV off in the same direction at each level (tt stage bench: residue_err_mv 2.71, wrong_levels 16). The extraction showed 3.0 fF from the opamp's tail enable en to sum_p against 0.24 fF to sum_n, and 3.3 fF from en to vfp against 0.25 fF to vfn. The rows ordered their tracks with the p half of each pair at one end and the n half at the other, so the p half sat beside the enable's track over the whole row. Each pair's two tracks now run side by side between grounded tracks, nearest the row, and the en couplings to sum_p and sum_n are 0.16 fF each.
