@@ -165,4 +165,4 @@ With the tail at 0.23 V, the wakeup bench read 10.3 mV at ss_cold (limit 10 mV) 
 
 ## Fine core: a clock wired beside one half of each pair
 
-In the whole CI rehearsal of the first drawn core, every level at every corner missed, with the fine output about 5 mV off in the same direction at each level (tt stage bench: residue_err_mv 2.71, wrong_levels 16). The extraction showed 3.0 fF from the opamp's tail enable en to sum_p against 0.24 fF to sum_n, and 3.3 fF from en to vfp against 0.25 fF to vfn. The rows ordered their tracks with the p half of each pair at one end and the n half at the other, so the p half sat beside the enable's track over the whole row. Each pair's two tracks now run side by side between grounded tracks, nearest the row, and the en couplings to sum_p and sum_n are 0.16 fF each.
+In the whole CI rehearsal of the first drawn core, every level at every corner missed, with the fine output about 5 mV off in the same direction at each level (tt stage bench: residue_err_mv 2.71, wrong_levels 16). The extraction showed 3.0 fF from the opamp's tail enable en to sum_p against 0.24 fF to sum_n, and 3.3 fF from en to vfp against 0.25 fF to vfn. The rows ordered their tracks with the p half of each pair at one end and the n half at the other, so the p half sat beside the enable's track over the whole row. Each pair's two tracks now run side by side between grounded tracks, nearest the row, and the en couplings to sum_p and sum_n are 0.16 fF each. The gain bench at tt (nominal sample, extracted core) then read residue errors of 0.01 and 0.12 mV at ±150 mV, against 2.40 and 2.26 mV before.
