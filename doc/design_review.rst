@@ -449,6 +449,11 @@ The stage figures come from the scratch runs of the previous section. On commit 
 
 Counting the later runs, CI needs about 290 CPU-minutes, against about 215 without them. On 2 cores with two runs at once that is about 145 minutes, over the 100-minute aim and the 120-minute limit. On 8 cores, with runs taking two to three times their CPU time under full load, it is about 75 to 110 minutes, set by the slow-corner stage runs, which start with the others and take about 45 minutes each. The aims are not met yet.
 
+With the extracted fine core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once every bench simulates the extracted fine core, the stage runs cost more. In the whole CI rehearsal of commit 3647427 (8 cores, eight runs at once, each at about 100 % of a core) the five stage runs took 25 to 33 minutes each (tt 28, ss_hot 27, ss_cold 33, ff_hot 25, ff_cold 28), against about 23 minutes for the schematic at tt. CI then needs about 265 CPU-minutes before the model's runs are added, about 135 minutes on 2 cores, over the 120-minute limit. On this machine the rehearsal took 3071 s (51 minutes). Cutting the stage bench is the first item left open: the boot switches hold 39 % of its devices and most of the nodes that set the time step.
+
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
 

@@ -17,26 +17,28 @@ enkstage is the 1.5-bit first stage of a 10-bit, 20 MS/s pipelined ADC in SKY130
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run: `.ci/run` on commit 80329e7 in a fresh clone on 2026-12-20, which ran `signoff run signoff/enkstage.toml` over the five corners of the locked limits. A row that is not met stands in signoff/pending. In that run the threshold bench still set its own temperature, so only its tt runs counted. The threshold figure below comes from `signoff sim signoff/enkstage.toml threshold --corner C` at each of the five corners after that fix, 10 samples each.
+Every figure below comes from one run: the whole `.ci/run` of commit 3647427 in a fresh clone with an empty HOME on 2026-12-20, which ran `signoff run` on signoff/enkstage.toml over the five locked corners and on signoff/fine_core.toml. The fine core is drawn (doc/fine_core_layout.png), and every bench of that run simulated the netlist extracted from its layout, with the other blocks as schematics. The later commits change pending reasons and documents only. A row that is not met stands in signoff/pending with its figure.
 
-| Row | Limit | Result | Status |
+| Row | Limit | Result (extracted fine core) | Status |
 |---|---|---|---|
 | function_tt, levels of 16 not converted at tt | 0 | 0 | met |
-| function, every corner | 0 | 0 at tt, 1 at ff_cold, 2 at ff_hot, 11 at ss_hot, 13 at ss_cold | not met |
-| residue, input-referred | ≤ 0.78 mV | 0.54 mV at tt, 1.57 mV at ff_cold, 2.12 mV at ff_hot, 6.43 mV at ss_hot, 67.5 mV at ss_cold | not met |
-| gain_error, mean ± 3σ over 30 samples at tt | ±0.1 % | mean +0.065 %, σ 0.039 %, so +0.18 % at 3σ | not met |
-| threshold, worst over corners and 10 samples each | ≤ 80 mV | 20.3 mV (ff_cold) | met |
-| pm_coarse | ≥ 55° | 54.8° tt, 58.2° ss_hot, 51.4° ss_cold, 60.5° ff_hot, 50.9° ff_cold | not met |
-| pm_fine | ≥ 55° | 92.6° to 99.2° | met |
-| pm_cmfb_coarse | ≥ 45° | 46.6° (ff_cold) to 64.5° | met |
-| pm_cmfb_fine | ≥ 45° | 53.1° (ff_hot) to 61.5° | met |
-| power at 20 MS/s, tt | ≤ 2.0 mW | 1.09 mW | met |
-| wakeup_coarse, 3 ns after en | ≤ 10 mV | 35.5 mV ss_hot, 1.4 mV ss_cold | not met |
-| wakeup_fine, 3 ns after en | ≤ 10 mV | 2.4 mV ss_hot, 7.8 mV ss_cold | met |
-| residue_30m (stretch), 30 MS/s at tt | ≤ 0.78 mV | 16.9 mV | printed |
-| noise (stretch), estimate from .noise plus kT/C | ≤ 0.35 mV | 0.22 mV tt, 0.33 mV ss_hot, 10.3 mV ss_cold | printed |
+| function, every corner | 0 | 0 at every corner | met |
+| residue, input-referred | ≤ 0.78 mV | 0.44 mV tt, 0.22 mV ss_hot, 1.40 mV ss_cold, 1.16 mV ff_hot, 0.60 mV ff_cold | not met |
+| gain_error, mean ± 3σ over 30 samples at tt | ±0.1 % | mean −0.042 %, σ 0.023 %, so −0.110 % at 3σ | not met |
+| threshold, worst over corners and 10 samples each | ≤ 80 mV | 20.3 mV | met |
+| pm_coarse | ≥ 55° | 59.7° tt, 62.8° ss_hot, 57.5° ss_cold, 64.4° ff_hot, 55.8° ff_cold | met |
+| pm_fine | ≥ 55° | 91.7° (ff_hot) to 94.7° | met |
+| pm_cmfb_coarse | ≥ 45° | 49.0° (ff_cold) to 65.7° | met |
+| pm_cmfb_fine | ≥ 45° | 49.9° (ff_cold) to 56.1° | met |
+| power at 20 MS/s, tt | ≤ 2.0 mW | 1.29 mW | met |
+| wakeup_coarse, 3 ns after en | ≤ 10 mV | 24.6 mV ss_hot, 6.8 mV ss_cold | not met |
+| wakeup_fine, 3 ns after en | ≤ 10 mV | 35.4 mV ss_hot, 18.3 mV ss_cold (7.4 and 5.8 mV on the schematic) | not met |
+| residue_30m (stretch), 30 MS/s at tt | ≤ 0.78 mV | 2.02 mV, 2 of 16 levels wrong | printed |
+| noise (stretch), estimate from .noise plus kT/C | ≤ 0.35 mV | 0.25 mV tt, 1.02 mV ss_hot, 0.17 mV ss_cold, 5.52 mV ff_hot, 0.19 mV ff_cold | printed |
 
-The smallest phase gap measured by the stage bench was 0.41 ns at tt, 0.32 ns at ff_cold and 0.56 ns at ss_cold. The stage works at typical and misses the residue limit at every other corner. The causes at the other corners have not been analysed yet, and neither has the noise estimate of 10.3 mV at ss_cold, which is far above the other corners.
+The drawn core (signoff/fine_core.toml) ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, and a stage gain error from its extracted capacitor ratios of +0.026 to +0.034 % over the five corners (limit ±0.1 %, the specification's gain-error row). Its area is 70,153 µm², most of it the 48-unit array with its ring of dummies. In that run signoff/enkstage.toml ended SIGNOFF FAIL for one reason only, a pending row for the function row, which every corner met; that row has since been removed, and every other failing row is in signoff/pending. The whole `.ci/run` took 3071 s on 8 cores.
+
+The smallest phase gap measured by the stage bench was 0.41 ns at tt, 0.32 ns at ff_cold and 0.56 ns at ss_cold. A stage offset of 3 to 7 mV input-referred appears in mismatch samples (see the design failures), which no row judges. The residue misses at ss_cold and ff_hot, where the coarse path leaves more than the fine path absorbs. Against the schematic, the drawn core moves the stage gain by about −0.11 % at tt and slows the fine opamp's wake-up, whose enable kick was balanced on the schematic. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress`, `make crossed` and the design failures are in doc/design_review.rst and doc/failures.md; `make limits`, `make corners` and `make mc` were not run on this commit.
 
 ## Ports
 
