@@ -32,13 +32,13 @@ Every figure below comes from one run: the whole `.ci/run` of commit 3647427 in 
 | pm_cmfb_fine | ≥ 45° | 49.9° (ff_cold) to 56.1° | met |
 | power at 20 MS/s, tt | ≤ 2.0 mW | 1.29 mW | met |
 | wakeup_coarse, 3 ns after en | ≤ 10 mV | 24.6 mV ss_hot, 6.8 mV ss_cold | not met |
-| wakeup_fine, 3 ns after en | ≤ 10 mV | 35.4 mV ss_hot, 18.3 mV ss_cold (7.4 and 5.8 mV on the schematic) | not met |
+| wakeup_fine, 3 ns after en | ≤ 10 mV | 35.4 mV ss_hot, 18.3 mV ss_cold (7.4 and 5.8 mV with the schematic core, `signoff sim signoff/enkstage.toml wakeup` on commit d766deb) | not met |
 | residue_30m (stretch), 30 MS/s at tt | ≤ 0.78 mV | 2.02 mV, 2 of 16 levels wrong | printed |
 | noise (stretch), estimate from .noise plus kT/C | ≤ 0.35 mV | 0.25 mV tt, 1.02 mV ss_hot, 0.17 mV ss_cold, 5.52 mV ff_hot, 0.19 mV ff_cold | printed |
 
 The drawn core (signoff/fine_core.toml) ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, and a stage gain error from its extracted capacitor ratios of +0.026 to +0.034 % over the five corners (limit ±0.1 %, the specification's gain-error row). Its area is 70,153 µm², most of it the 48-unit array with its ring of dummies. In that run signoff/enkstage.toml ended SIGNOFF FAIL for one reason only, a pending row for the function row, which every corner met; that row has since been removed, and every other failing row is in signoff/pending. The whole `.ci/run` took 3071 s on 8 cores.
 
-The smallest phase gap measured by the stage bench was 0.41 ns at tt, 0.32 ns at ff_cold and 0.56 ns at ss_cold. A stage offset of 3 to 7 mV input-referred appears in mismatch samples (see the design failures), which no row judges. The residue misses at ss_cold and ff_hot, where the coarse path leaves more than the fine path absorbs. Against the schematic, the drawn core moves the stage gain by about −0.11 % at tt and slows the fine opamp's wake-up, whose enable kick was balanced on the schematic. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress`, `make crossed` and the design failures are in doc/design_review.rst and doc/failures.md; `make limits`, `make corners` and `make mc` were not run on this commit.
+The smallest phase gap measured by the stage bench was 0.41 ns at tt, 0.32 ns at ff_cold and 0.56 ns at ss_cold. A stage offset of 3 to 7 mV input-referred appears in mismatch samples (see the design failures), which no row judges. The residue misses at ss_cold and ff_hot, where the coarse path leaves more than the fine path absorbs. Against the schematic core, the drawn core moves the stage gain by about −0.11 % at tt (the 30-sample mean above against +0.068 % for the nominal sample of the gain bench on the schematic, commit d766deb) and slows the fine opamp's wake-up, whose enable kick was balanced on the schematic. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress`, `make crossed` and the design failures are in doc/design_review.rst and doc/failures.md; `make limits`, `make corners` and `make mc` were not run on this commit.
 
 ## Ports
 
