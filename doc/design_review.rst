@@ -452,7 +452,7 @@ Counting the later runs, CI needs about 290 CPU-minutes, against about 215 witho
 With the extracted fine core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Once every bench simulates the extracted fine core, the stage runs cost more. In the whole CI rehearsal of commit 3647427 (8 cores, eight runs at once, each at about 100 % of a core) the five stage runs took 25 to 33 minutes each (tt 28, ss_hot 27, ss_cold 33, ff_hot 25, ff_cold 28), against 1353 s (23 minutes) for the schematic core at tt on commit 21499a3, measured on an idle core. CI then needs about 265 CPU-minutes before the model's runs are added, about 135 minutes on 2 cores, over the 120-minute limit. On this machine the rehearsal took 3071 s (51 minutes). Cutting the stage bench is the first item left open: the boot switches hold 39 % of its devices and most of the nodes that set the time step.
+Once every bench simulates the extracted fine core, the stage runs cost more. In the whole CI rehearsal of commit 3647427 (8 cores, eight runs at once, each at about 100 % of a core) the five stage runs took 25 to 33 minutes each (tt 28, ss_hot 27, ss_cold 33, ff_hot 25, ff_cold 28), against 1353 s (23 minutes of CPU) for the schematic core at tt in the table above. CI then needs about 265 CPU-minutes before the model's runs are added, about 135 minutes on 2 cores, over the 120-minute limit. On this machine the rehearsal took 3071 s (51 minutes). Cutting the stage bench is the first item left open: the boot switches hold 39 % of its devices and most of the nodes that set the time step.
 
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
