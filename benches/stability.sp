@@ -93,16 +93,10 @@ xfbp vcp bfp boost closed_switch_coarse
 xfbn vcn bfn boost closed_switch_coarse
 
 * open switches that still load the nodes
-xsap vin bap off vddd 0 boot_switch
-xsbp vin bbp off vddd 0 boot_switch
-xsfp vin bfp off vddd 0 boot_switch
-xsan vin ban off vddd 0 boot_switch
-xsbn vin bbn off vddd 0 boot_switch
-xsfn vin bfn off vddd 0 boot_switch
-xrsp vcmi_c sump off vddd 0 boot_switch
-xrsn vcmi_c sumn off vddd 0 boot_switch
-xkop vcm vcp off vddd 0 boot_switch
-xkon vcm vcn off vddd 0 boot_switch
+xsp vin bap bbp bfp off vddd 0 boot_switch3
+xsn vin ban bbn bfn off vddd 0 boot_switch3
+xrs vcmi_c sump sumn off vddd 0 boot_switch2
+xko vcm vcp vcn off vddd 0 boot_switch2
 
 * A boot switch keeps no boost at a DC operating point, so each closed one is its
 * pass device with the gate held at the boosted level it reaches in phi2a.

@@ -30,7 +30,8 @@ vdac_high dac_high_source 0 pulse({vdd} 0 {2n + tconv + tck + 0.5n} {tedge} {ted
 xdac_high dac_high_source 0 0 vbench vbench dac_high_b sky130_fd_sc_hd__buf_2
 
 * switch under test into one 125 fF unit, summing node on its reset level
-xsample vin plate phi1 vddd 0 boot_switch
+* make stress writes the instance for the cell under test
+.include "$ROOT/build/stress/dut.sp"
 xunit summing plate sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
 rsumming reset_level summing 1k
 xdac_n plate dac_low vrefn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1

@@ -31,17 +31,12 @@ CWSN sumn vss 5f
 CWOP vcp vss 15f
 CWON vcn vss 15f
 
-* Sampling through boot switches
-XSAP vinp bap phi1 vddd vss boot_switch
-XSBP vinp bbp phi1 vddd vss boot_switch
-XSFP vinp bfp phi1 vddd vss boot_switch
-XSAN vinn ban phi1 vddd vss boot_switch
-XSBN vinn bbn phi1 vddd vss boot_switch
-XSFN vinn bfn phi1 vddd vss boot_switch
+* Sampling through boot switches, one boost circuit for each input
+XSP vinp bap bbp bfp phi1 vddd vss boot_switch3
+XSN vinn ban bbn bfn phi1 vddd vss boot_switch3
 
 * Summing-node reset, opened first by phi1e
-XRSP vcmi_c sump phi1e vddd vss boot_switch
-XRSN vcmi_c sumn phi1e vddd vss boot_switch
+XRS vcmi_c sump sumn phi1e vddd vss boot_switch2
 
 * Reset-level reservoir
 * Each reset boot switch takes about 0.5 pC from vcmi_c as it closes. Without local
@@ -54,8 +49,7 @@ XFBP vcp bfp phi2a vddd vss boot_switch
 XFBN vcn bfn phi2a vddd vss boot_switch
 
 * Output clamps, closed while run_c is low
-XKOP vcm vcp runb vddd vss boot_switch
-XKON vcm vcn runb vddd vss boot_switch
+XKO vcm vcp vcn runb vddd vss boot_switch2
 
 * DAC selects, gated by phi2a so they act only on a held decision
 XGLP phi2a lp vss vss vddd vddd on_lp sky130_fd_sc_hd__and2_1

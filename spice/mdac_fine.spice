@@ -6,19 +6,17 @@
 xcore vfp vfn c1a_p c1b_p c2_p csa_p csb_p c1a_n c1b_n c2_n csa_n csb_n reset_b cs_reset_b cs_connect_b
 + en_buffered enb_f run_f runb_f vcm vcmi_f ib_f vdda vss fine_core
 
-* Input sampling
-xsample_c1a_p vinp c1a_p phi1 vddd vss boot_switch
-xsample_c1b_p vinp c1b_p phi1 vddd vss boot_switch
-xsample_c2_p vinp c2_p phi1 vddd vss boot_switch
-xsample_c1a_n vinn c1a_n phi1 vddd vss boot_switch
-xsample_c1b_n vinn c1b_n phi1 vddd vss boot_switch
-xsample_c2_n vinn c2_n phi1 vddd vss boot_switch
+* Input sampling, one boost circuit for each input
+xsample_p vinp c1a_p c1b_p c2_p phi1 vddd vss boot_switch3
+xsample_n vinn c1a_n c1b_n c2_n phi1 vddd vss boot_switch3
 
 * Feedback capacitor to the output
 xflip_p vfp c2_p phi2b vddd vss boot_switch
 xflip_n vfn c2_n phi2b vddd vss boot_switch
 
 * Coarse residue onto both halves of CS, crossed
+* Each half keeps a boost circuit of its own. With one shared gate, the halves couple
+* through it when they part in phi2b, and the gain moved by -0.16 %.
 * These open on phi2ae with the top plate, which opens first, so that they are open before
 * the coarse clamps pull vc away one gap later.
 xresidue_a_p vcn csa_p phi2ae vddd vss boot_switch

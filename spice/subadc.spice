@@ -3,10 +3,8 @@
 .subckt subadc vinp vinn vrefp vrefn phi1e phi1 strobe hp hn lp ln d_hi d_lo vdda vddd vss
 
 * input sampling, opened by phi1e
-xs1 vinp high_p phi1e vddd vss boot_switch
-xs2 vinn high_n phi1e vddd vss boot_switch
-xs3 vinp low_p phi1e vddd vss boot_switch
-xs4 vinn low_n phi1e vddd vss boot_switch
+xsp vinp high_p low_p phi1e vddd vss boot_switch2
+xsn vinn high_n low_n phi1e vddd vss boot_switch2
 
 * comparators at +Vref/4 and -Vref/4
 * Swapping the references moves the trip point to the other threshold. The

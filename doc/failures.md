@@ -166,3 +166,17 @@ With the tail at 0.23 V, the wakeup bench read 10.3 mV at ss_cold (limit 10 mV) 
 ## Fine core: a clock wired beside one half of each pair
 
 In the whole CI rehearsal of the first drawn core, every level at every corner missed, with the fine output about 5 mV off in the same direction at each level (tt stage bench: residue_err_mv 2.71, wrong_levels 16). The extraction showed 3.0 fF from the opamp's tail enable en to sum_p against 0.24 fF to sum_n, and 3.3 fF from en to vfp against 0.25 fF to vfn. The rows ordered their tracks with the p half of each pair at one end and the n half at the other, so the p half sat beside the enable's track over the whole row. Each pair's two tracks now run side by side between grounded tracks, nearest the row, and the en couplings to sum_p and sum_n are 0.16 fF each. The gain bench at tt (nominal sample, extracted core) then read residue errors of 0.01 and 0.12 mV at ±150 mV, against 2.40 and 2.26 mV before.
+
+## Shared boost circuit on the two halves of CS
+
+To cut the stage's device count, each group of boot switches that share their input and their clock now shares one boost circuit (boot_switch2 and boot_switch3, with the boost capacitor and the charge path scaled with the number of pass devices). The gain bench at tt without mismatch was run with each group shared on its own. Sharing the coarse and fine sampling switches, the coarse reset and clamp switches and the sub-ADC's sampling switches moved the gain error by at most 0.002 %, but sharing the two switches that carry vc onto the halves of CS moved it from -0.045 % to -0.201 %. The halves part in phi2b, one to the summing node and one to a reference, and with one gate between them each half's plate couples to the other through the pass devices' overlap capacitance. Those four switches keep a boost circuit each.
+
+## Residue at ss_cold: CS and the next stage hold different values of vc
+
+The stage bench read 1.40 mV at ss_cold in the CI rehearsal of commit 3647427, with every residue about 0.45 % small. The gain bench at ss_cold without mismatch (working tree of this session, boot circuits shared) reads -0.62 %, so a scratch copy of that run saved the fine core's nodes. At +150 mV the coarse output rings: vc overshoots to 451 mV 8 ns into phi2a, falls back to 261 mV and is still rising through 300 mV at 9 mV/ns when phi2ae falls (at tt it overshoots to 398 mV and creeps in at 2 mV/ns). CS then holds 301.0 mV while the next stage's capacitors hold 299.2 mV, and the fine path removes the value that CS holds, so the residue is 1.9 mV low. The two samples are taken on one edge, but CS (1 pF behind a top-plate switch to vcmi_f, about 1.28 V at ss_cold) and the next stage's vc pair (0.81 pF behind the same switch to 0.98 V) lag vc by time constants that differ by about 0.2 ns at ss_cold and by about -0.15 ns at tt, where CS holds 0.3 mV less. At 20 ps of skew and 4 mV/ns the plan allowed 0.04 mV. Two mends are open: a coarse loop that has settled when phi2ae falls (its large-signal step overshoots by 33 % at tt and 50 % at ss_cold, although the stability bench gives 56 to 64 deg), and sampling networks whose time constants track over the corners. Neither is made yet.
+
+The same runs show vcmi_f falling by about 75 mV per conversion over the gain bench's three conversions at tt and at ss_cold (1.245, 1.171 and 1.097 V at the three sampling instants at tt), so the fine summing node's reset level has not reached its periodic state in that bench.
+
+## Boot switch stress in the shared cells
+
+`make stress` now runs boot_switch3, boot_switch2 and boot_switch in turn, each in the sampling place, the shared cells with their extra plates on the summing node. In this session's working tree the shared cells keep the single cell's overstress: M14 reaches 2.07 V across drain and source at ff_cold in boot_switch3 and boot_switch2 (2.10 V in boot_switch), and M9 1.93 V and 1.97 V (2.08 V in boot_switch). M10 in boot_switch3 reaches 1.99 V. The logic-level nodes reach 1.90 to 1.95 V as before. Nothing is mended yet.
