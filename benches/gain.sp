@@ -85,9 +85,9 @@ xnext vcp vcn vfp vfn phi2ae phi2be vref_next vbench 0
 + v(xdut.xfine.xcore.sum_p)={0.575 * vdd} v(xdut.xfine.xcore.sum_n)={0.575 * vdd}
 + v(xdut.xfine.xcore.cs_top_p)={0.575 * vdd} v(xdut.xfine.xcore.cs_top_n)={0.575 * vdd}
 
-* Residues and gain need reltol = 3e-5 to stay within 0.05 mV and 0.005 % of
-* a run at 1e-5; at the run default of 1e-4 the gain moves by 0.006 %.
-.option reltol=3e-5 method=gear
+* Residues and gain need reltol = 5e-5 with trapezoidal integration to stay within
+* 0.05 mV and 0.005 % of a gear run at 1e-5; at the run default of 1e-4 the gain moves by 0.006 %.
+.option reltol=5e-5 method=trap
 .tran 20p {tstop} 0 100p
 .save v(vinp_source) v(vinn_source) v(vc_bottom_p) v(vc_top_p) v(vc_bottom_n) v(vc_top_n) v(vf_bottom_p) v(vf_top_p) v(vf_bottom_n) v(vf_top_n) v(d_hi) v(d_lo)
 + v(phi1) v(phi1e) v(phi2a) v(phi2ae) v(phi2b) v(phi2be) v(vdda) v(vddd) i(vdda) i(vddd)
