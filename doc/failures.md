@@ -166,3 +166,32 @@ With the tail at 0.23 V, the wakeup bench read 10.3 mV at ss_cold (limit 10 mV) 
 ## Fine core: a clock wired beside one half of each pair
 
 In the whole CI rehearsal of the first drawn core, every level at every corner missed, with the fine output about 5 mV off in the same direction at each level (tt stage bench: residue_err_mv 2.71, wrong_levels 16). The extraction showed 3.0 fF from the opamp's tail enable en to sum_p against 0.24 fF to sum_n, and 3.3 fF from en to vfp against 0.25 fF to vfn. The rows ordered their tracks with the p half of each pair at one end and the n half at the other, so the p half sat beside the enable's track over the whole row. Each pair's two tracks now run side by side between grounded tracks, nearest the row, and the en couplings to sum_p and sum_n are 0.16 fF each. The gain bench at tt (nominal sample, extracted core) then read residue errors of 0.01 and 0.12 mV at ±150 mV, against 2.40 and 2.26 mV before.
+
+## Fine opamp wake-up with the drawn core
+
+With the extracted core, `signoff sim signoff/enkstage.toml wakeup --corner ss_hot,ss_cold` on commit d6fcb7c read wakeup_fine 35.4 mV at ss_hot and 18.3 mV at ss_cold, and 7.0 and 6.1 mV with `--schematic`. The same bench through `make crossed` read 11 to 55 mV at the nine crossed corners. This is not fixed yet.
+
+Probing the bias nodes of a copy of the deck (the fine half alone, run on the extracted netlist) showed that the schematic meets the row by a balance of large, slow disturbances rather than by settling:
+- Before en, S5 ties vcmfb to vload while M15 draws its diode current through it, which lifts vload about 0.1 V above its operating level (0.83 V against 0.74 V at ss_hot).
+- At en, the load devices (M7A to M8B) leave triode and kick vload and vcmfb down by 53 mV (62 mV on the schematic), and the tail device M0 with the dummy MD0 leaves vbn 42 mV low. Each recovers with a time constant of 10 to 20 ns, set by a 10 uA diode against 1 to 1.5 pF of gates.
+- dump starts near 1.4 V and takes 5 to 8 ns to fall to about 0.75 V.
+- The CMFB leaves a static offset (the output common mode ends phi2b at 0.887 V at ss_hot and 0.866 V at ss_cold on the schematic), so the output must travel 13 to 34 mV from the clamp level after run, with a loop time constant of about 3 ns.
+
+The output common mode passes within 10 mV of its final value near 3 ns after en because these terms cross there. The drawn core upsets the crossing through its wiring. The extraction couples ib to dump (22.5 fF), vcasp (11.6 fF) and vbn (11.5 fF) along adjacent metal2 tracks of the bias row, vbn to vcasn (26.6 fF), and en, enb, runb and run to vbn and vcmfb (3.8 to 5.5 fF each). ib falls by 22 mV within 3 ns of en while dump slews, where it stays within 0.5 mV on the schematic. Without any wiring capacitance the copy read 8.0 mV at ss_hot. Keeping only the wiring capacitance of the four enable nets gave 24.1 mV, and keeping only that of the bias nets gave 33.5 mV.
+
+These partial mends were run on the same copy and made the figure worse or moved it only a little, because each one removes one term of the balance:
+
+| Change in the copy | ss_hot (mV) | ss_cold (mV) |
+|---|---|---|
+| None | 35.9 | 17.8 |
+| Every coupling of ib moved to ground, as a shield would | 29.8 | 13.5 |
+| Couplings of all six bias nets moved to ground | 39.5 | 18.4 |
+| vbn and vload branches at four times the current | 24.2 | 16.6 |
+| 3 pF on vbn | 88.3 | not run |
+| S5 removed, M15 fed from a switched 10.4 um sink while the opamp is off | 112.0 | 101.5 |
+
+A combination that removes the terms instead of balancing them read 3.0 mV at ss_hot and 8.7 mV at ss_cold in the copy. vload comes from a 1/10 copy of one opamp half (tail device on vbn, input device at vcmi_f, both cascodes, both switches held on, and the two load devices, one at vload and one at vpre), connected as a diode through its output. vpre is a copy of M15 at the CMFB tails' current, so it is the level that vcmfb takes with the sense pairs balanced. S5 ties vcmfb to vpre instead of vload, a switched 12 um sink gives M15 its own current while the opamp is off, and vbn, vload and vpre get short-channel MOS decoupling of 2400, 1200 and 500 um² (L = 2 um, because L = 10 um decoupling does not act within the sub-nanosecond kick). MB9, MB10 and MB11 go. With this change the hot crossed corners read 2 to 5 mV, but sf_cold, fs_cold and ss_low_rc still read 12 to 21 mV. At fs_cold the output clamps do not hold the outputs during the 1 ns between en and run (the common mode falls to 0.74 V within 0.5 ns of en), and dump slews as before. The change would also cost an estimated 0.11 mW and 4100 um² and has not been drawn, and the decoupling of vload to vdda would be discharged by only 22 uA after power-up, which the stage bench would see. Ideal capacitors in place of the MOS decoupling gave 1.9 and 3.3 mV, and the same without MD0 gave 7.5 and 9.0 mV, so MD0 still matters but about 20 times less than before.
+
+## Coarse output common-mode loop with a split cmc diode
+
+To raise the output common-mode loop's gain for wakeup_coarse at ss_hot, MC2N (8/0.5, the diode on cmc) was split into a 4/0.5 diode and a 4/0.5 device on vbn that takes the other half of the balanced current, which doubles the gain at cmc and keeps cmc at the level of vbn at balance. `signoff sim signoff/enkstage.toml stability` then read pm_cmfb_coarse 22.0 deg at ff_cold and at most 41.3 deg at the other corners (49.0 deg at least before), because the pole at cmc, set by the diode against the gate of MT2, sits near the loop's crossover. The change was not kept. More gain in this loop needs the pole at cmc moved or compensated, not only a weaker diode.
