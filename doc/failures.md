@@ -175,7 +175,7 @@ Probing the bias nodes of a copy of the deck (the fine half alone, run on the ex
 - Before en, S5 ties vcmfb to vload while M15 draws its diode current through it, which lifts vload about 0.1 V above its operating level (0.83 V against 0.74 V at ss_hot).
 - At en, the load devices (M7A to M8B) leave triode and kick vload and vcmfb down by 53 mV (62 mV on the schematic), and the tail device M0 with the dummy MD0 leaves vbn 42 mV low. Each recovers with a time constant of 10 to 20 ns, set by a 10 uA diode against 1 to 1.5 pF of gates.
 - dump starts near 1.4 V and takes 5 to 8 ns to fall to about 0.75 V.
-- The CMFB leaves a static offset (the output common mode ends phi2b at 0.887 V at ss_hot and 0.866 V at ss_cold on the schematic), so the output must travel 13 to 34 mV from the clamp level after run, with a loop time constant of about 3 ns.
+- The output common mode ends phi2b at 0.887 V at ss_hot and 0.866 V at ss_cold on the schematic, against 0.906 V at the operating point of the stability deck at ss_hot. The output must travel 13 to 34 mV from the clamp level after run while the CMFB, with a loop time constant of about 3 ns, follows the slow bias nodes.
 
 The output common mode passes within 10 mV of its final value near 3 ns after en because these terms cross there. The drawn core upsets the crossing through its wiring. The extraction couples ib to dump (22.5 fF), vcasp (11.6 fF) and vbn (11.5 fF) along adjacent metal2 tracks of the bias row, vbn to vcasn (26.6 fF), and en, enb, runb and run to vbn and vcmfb (3.8 to 5.5 fF each). ib falls by 22 mV within 3 ns of en while dump slews, where it stays within 0.5 mV on the schematic. Without any wiring capacitance the copy read 8.0 mV at ss_hot. Keeping only the wiring capacitance of the four enable nets gave 24.1 mV, and keeping only that of the bias nets gave 33.5 mV.
 
@@ -190,7 +190,7 @@ These partial mends were run on the same copy and made the figure worse or moved
 | 3 pF on vbn | 88.3 | not run |
 | S5 removed, M15 fed from a switched 10.4 um sink while the opamp is off | 112.0 | 101.5 |
 
-A combination that removes the terms instead of balancing them read 3.0 mV at ss_hot and 8.7 mV at ss_cold in the copy. vload comes from a 1/10 copy of one opamp half (tail device on vbn, input device at vcmi_f, both cascodes, both switches held on, and the two load devices, one at vload and one at vpre), connected as a diode through its output. vpre is a copy of M15 at the CMFB tails' current, so it is the level that vcmfb takes with the sense pairs balanced. S5 ties vcmfb to vpre instead of vload, a switched 12 um sink gives M15 its own current while the opamp is off, and vbn, vload and vpre get short-channel MOS decoupling of 2400, 1200 and 500 um² (L = 2 um, because L = 10 um decoupling does not act within the sub-nanosecond kick). MB9, MB10 and MB11 go. With this change the copy read 2.1, 8.7 and 2.0 mV at tt, ff_hot and ff_cold (31.1, 33.6 and 27.3 mV without it), and a copy of the stability deck on the same netlist kept pm_fine at 92 to 95 deg and pm_cmfb_fine at 49.0 to 53.9 deg. The hot crossed corners read 2 to 5 mV, but sf_cold, fs_cold and ss_low_rc still read 12 to 21 mV. At fs_cold the output clamps do not hold the outputs during the 1 ns between en and run (the common mode falls to 0.74 V within 0.5 ns of en), and dump slews as before. Output clamps (S3, S4) of twice the width on top of the change held the outputs until run and gave 3.9 mV at fs_cold, 8.9 mV at sf_cold, 6.7 mV at ss_low_rc and 3.5 mV at ss_cold, but 9.0 mV at ss_hot. There the output common mode ends phi2b 25 mV under vcm (17 mV at ss_cold) with vcmfb back at vpre, so the CMFB's own balance sits off vcm, and with stronger clamps that walk starts only at the slower run edge. That static offset of the fine CMFB is what the change leaves, and it must come down before the 3 ns figure holds with margin. The change would also cost an estimated 0.11 mW and 4100 um² and has not been drawn, and the decoupling of vload to vdda would be discharged by only 22 uA after power-up, which the stage bench would see. Ideal capacitors in place of the MOS decoupling gave 1.9 and 3.3 mV, and the same without MD0 gave 7.5 and 9.0 mV, so MD0 still matters but about 20 times less than before.
+A combination that removes the terms instead of balancing them read 3.0 mV at ss_hot and 8.7 mV at ss_cold in the copy. vload comes from a 1/10 copy of one opamp half (tail device on vbn, input device at vcmi_f, both cascodes, both switches held on, and the two load devices, one at vload and one at vpre), connected as a diode through its output. vpre is a copy of M15 at the CMFB tails' current, so it is the level that vcmfb takes with the sense pairs balanced. S5 ties vcmfb to vpre instead of vload, a switched 12 um sink gives M15 its own current while the opamp is off, and vbn, vload and vpre get short-channel MOS decoupling of 2400, 1200 and 500 um² (L = 2 um, because L = 10 um decoupling does not act within the sub-nanosecond kick). MB9, MB10 and MB11 go. With this change the copy read 2.1, 8.7 and 2.0 mV at tt, ff_hot and ff_cold (31.1, 33.6 and 27.3 mV without it), and a copy of the stability deck on the same netlist kept pm_fine at 92 to 95 deg and pm_cmfb_fine at 49.0 to 53.9 deg. The hot crossed corners read 2 to 5 mV, but sf_cold, fs_cold and ss_low_rc still read 12 to 21 mV. At fs_cold the output clamps do not hold the outputs during the 1 ns between en and run (the common mode falls to 0.74 V within 0.5 ns of en), and dump slews as before. Output clamps (S3, S4) of twice the width on top of the change held the outputs until run and gave 3.9 mV at fs_cold, 8.9 mV at sf_cold, 6.7 mV at ss_low_rc and 3.5 mV at ss_cold, but 9.0 mV at ss_hot. There the output common mode ends phi2b 25 mV under vcm (17 mV at ss_cold) with vcmfb back at vpre, and with stronger clamps the walk to that level starts only at the slower run edge. In a copy of an earlier form of the change with the opamp held on for 57 ns, the common mode was still falling by 20 mV between 18 and 57 ns after en, so some node still drifts over tens of nanoseconds. That drift has not been found, and it must be removed before the 3 ns figure holds with margin. The change would also cost an estimated 0.11 mW and 4100 um² and has not been drawn, and the decoupling of vload to vdda would be discharged by only 22 uA after power-up, which the stage bench would see. Ideal capacitors in place of the MOS decoupling gave 1.9 and 3.3 mV, and the same without MD0 gave 7.5 and 9.0 mV, so MD0 still matters but about 20 times less than before.
 
 ## Coarse output common-mode loop with a split cmc diode
 
