@@ -190,7 +190,7 @@ These partial mends were run on the same copy and made the figure worse or moved
 | 3 pF on vbn | 88.3 | not run |
 | S5 removed, M15 fed from a switched 10.4 um sink while the opamp is off | 112.0 | 101.5 |
 
-A combination that removes the terms instead of balancing them read 3.0 mV at ss_hot and 8.7 mV at ss_cold in the copy. vload comes from a 1/10 copy of one opamp half (tail device on vbn, input device at vcmi_f, both cascodes, both switches held on, and the two load devices, one at vload and one at vpre), connected as a diode through its output. vpre is a copy of M15 at the CMFB tails' current, so it is the level that vcmfb takes with the sense pairs balanced. S5 ties vcmfb to vpre instead of vload, a switched 12 um sink gives M15 its own current while the opamp is off, and vbn, vload and vpre get short-channel MOS decoupling of 2400, 1200 and 500 um² (L = 2 um, because L = 10 um decoupling does not act within the sub-nanosecond kick). MB9, MB10 and MB11 go. With this change the copy read 2.1, 8.7 and 2.0 mV at tt, ff_hot and ff_cold (31.1, 33.6 and 27.3 mV without it), and a copy of the stability deck on the same netlist kept pm_fine at 92 to 95 deg and pm_cmfb_fine at 49.0 to 53.9 deg. The hot crossed corners read 2 to 5 mV, but sf_cold, fs_cold and ss_low_rc still read 12 to 21 mV. At fs_cold the output clamps do not hold the outputs during the 1 ns between en and run (the common mode falls to 0.74 V within 0.5 ns of en), and dump slews as before. Output clamps (S3, S4) of twice the width on top of the change held the outputs until run and gave 3.9 mV at fs_cold, 8.9 mV at sf_cold, 6.7 mV at ss_low_rc and 3.5 mV at ss_cold, but 9.0 mV at ss_hot. There the output common mode ends phi2b 25 mV under vcm (17 mV at ss_cold) with vcmfb back at vpre, and with stronger clamps the walk to that level starts only at the slower run edge. In a copy of an earlier form of the change with the opamp held on for 57 ns, the common mode was still falling by 20 mV between 18 and 57 ns after en, so some node still drifts over tens of nanoseconds. That drift has not been found, and it must be removed before the 3 ns figure holds with margin. The change would also cost an estimated 0.11 mW and 4100 um² and has not been drawn, and the decoupling of vload to vdda would be discharged by only 22 uA after power-up, which the stage bench would see. Ideal capacitors in place of the MOS decoupling gave 1.9 and 3.3 mV, and the same without MD0 gave 7.5 and 9.0 mV, so MD0 still matters but about 20 times less than before.
+A combination that removes the terms instead of balancing them read 3.0 mV at ss_hot and 8.7 mV at ss_cold in the copy. vload comes from a 1/10 copy of one opamp half (tail device on vbn, input device at vcmi_f, both cascodes, both switches held on, and the two load devices, one at vload and one at vpre), connected as a diode through its output. vpre is a copy of M15 at the CMFB tails' current, so it is the level that vcmfb takes with the sense pairs balanced. S5 ties vcmfb to vpre instead of vload, a switched 12 um sink gives M15 its own current while the opamp is off, and vbn, vload and vpre get short-channel MOS decoupling of 2400, 1200 and 500 um² (L = 2 um, because L = 10 um decoupling does not act within the sub-nanosecond kick). MB9, MB10 and MB11 go. With this change the copy read 2.1, 8.7 and 2.0 mV at tt, ff_hot and ff_cold (31.1, 33.6 and 27.3 mV without it), and a copy of the stability deck on the same netlist kept pm_fine at 92 to 95 deg and pm_cmfb_fine at 49.0 to 53.9 deg. The hot crossed corners read 2 to 5 mV, but sf_cold, fs_cold and ss_low_rc still read 12 to 21 mV. At fs_cold the output clamps do not hold the outputs during the 1 ns between en and run (the common mode falls to 0.74 V within 0.5 ns of en), and dump slews as before. Output clamps (S3, S4) of twice the width on top of the change held the outputs until run and gave 3.9 mV at fs_cold, 8.9 mV at sf_cold, 6.7 mV at ss_low_rc and 3.5 mV at ss_cold, but 9.0 mV at ss_hot. There the output common mode ends phi2b 25 mV under vcm (17 mV at ss_cold) with vcmfb back at vpre, and with stronger clamps the walk to that level starts only at the slower run edge. With the opamp held on for 57 ns at ss_hot, the common mode moved only 3.4 mV between 3 and 57 ns after en, so 25 mV under vcm is where this opamp settles in the MDAC (the stability deck's operating point, with other summing-node levels, gives 0.906 V). The clamps release the outputs 17 to 25 mV away from that level, and this walk is what is left before the 3 ns figure holds with margin at every corner. The change would also cost an estimated 0.11 mW and 4100 um² and has not been drawn, and the decoupling of vload to vdda would be discharged by only 22 uA after power-up, which the stage bench would see. Ideal capacitors in place of the MOS decoupling gave 1.9 and 3.3 mV, and the same without MD0 gave 7.5 and 9.0 mV, so MD0 still matters but about 20 times less than before.
 
 ## Coarse output common-mode loop with a split cmc diode
 
