@@ -105,12 +105,12 @@ The plan was reviewed before design work by reading it against the specification
    * - T5
      - At reltol = 1e-3 single residues moved by up to 1 mV input-referred against 1e-4, and nothing showed how far 1e-4 was from a converged answer.
      - Every residue and gain figure
-     - A convergence run at reltol = 1e-5 with tighter abstol, vntol and chgtol. The stage and gain benches run at reltol = 3e-5.
+     - A convergence run at reltol = 1e-5 with tighter abstol, vntol and chgtol. The stage and gain benches run at reltol = 5e-5 with trapezoidal integration (commit c81f5bc onwards; 3e-5 with gear before).
      - The recorded runs under Simulator tolerance below.
    * - T6
      - CI took 87 minutes on 8 cores, and a CI machine may have 2.
      - Blocks every landing once the model's runs are added
-     - KLU for every transient and AC run, the sparse solver kept for .noise. See CPU time below for what remains.
+     - KLU for every transient and AC run, the sparse solver kept for .noise. Boot switches that share input and clock share one boost circuit, and the stage and gain benches integrate with the trapezoidal rule. See CPU time below for what remains.
      - The CPU-time table below, with the projection to 2 cores.
    * - T7
      - The noise bench closed its boot switches by their ``on`` input at an operating point, where they hold no boost, so it read 10.3 mV at ss_cold.
@@ -269,6 +269,13 @@ The stage bench was run in the same way at tt from the deck that ``signoff sim s
      - 1.0908
      - 0.4085
      - 873
+
+Trapezoidal integration, rerun
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trapezoidal rule was run again once the fine core was drawn and extracted, on scratch copies of the stage run of the CI rehearsal of commit 3647427 and of the stage and gain runs of commit 4ac8560 (boost circuits shared), each with only its ``.option`` line changed. On the gain bench at tt without mismatch (commit 4ac8560) the reference at reltol = 1e-5 with the tight abstol, vntol and chgtol gives gain_err_pct = −0.04100. Gear at 3e-5 gives −0.03988 (+0.0011 %), the trapezoidal rule at 5e-5 gives −0.04147 (−0.0005 %) in 100 s of CPU, and the same with a 500 ps maximum step −0.03949 (+0.0015 %) in 101 s, so the longer step saves nothing. No residue moves by more than 0.005 mV. On the stage bench at tt the trapezoidal rule at 5e-5 moves no residue by more than 0.03 mV input-referred against gear at 3e-5, on both commits (largest at levels 0 and 8, ±780 and ±676 mV), and at 3e-5 by no more than 0.02 mV. Every level is converted, and residue_err_mv reads 0.415 against 0.394 mV on commit 4ac8560.
+
+The earlier stage run with the trapezoidal rule, on commit d2a954b, moved level 0 by 0.07 mV. That deck had the schematic fine core and separate boost circuits; it was not rerun, so the cause of the difference is not known.
 
 A stage run at reltol = 1e-5 with abstol = 1e-13, vntol = 1e-7 and chgtol = 1e-16 (KLU) was stopped unfinished after 115 minutes of CPU, so the stage's own distance from a converged answer is not shown yet. The gain bench's survey stands in for it. Every level is converted in each run above. Between 1e-4 and 3e-5 every residue moves by at most 0.015 mV input-referred and the largest one (level 1, −780 mV) by 0.013 mV, within the 0.05 mV bound. ``make corners CORNERS=tt JOBS=1`` on commit fa228a9, which runs the committed bench through signoff, printed the same figures as the 3e-5 run to the last digit (residue_err_mv = 0.55066) in 1472 s of CPU.
 
@@ -454,6 +461,11 @@ With the extracted fine core
 
 Once every bench simulates the extracted fine core, the stage runs cost more. In the whole CI rehearsal of commit 3647427 (8 cores, eight runs at once, each at about 100 % of a core) the five stage runs took 25 to 33 minutes each (tt 28, ss_hot 27, ss_cold 33, ff_hot 25, ff_cold 28), against 1353 s (23 minutes of CPU) for the schematic core at tt in the table above. CI then needs about 265 CPU-minutes before the model's runs are added, about 135 minutes on 2 cores, over the 120-minute limit. On this machine the rehearsal took 3071 s (51 minutes). Cutting the stage bench is the first item left open: the boot switches hold 39 % of its devices and most of the nodes that set the time step.
 
+Shared boost circuits and the trapezoidal rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 4ac8560 gives each group of boot switches that share their input and their clock one boost circuit (boot_switch3 for the three sampling plates of each MDAC side, boot_switch2 for the coarse reset and clamp pairs and the sub-ADC's pair), which takes 216 MOS devices out of the stage, from 1,559 to 1,343 in the stage bench. The switches that carry vc onto the halves of CS keep their own (see the design failures). Commit c81f5bc runs the stage and gain benches with the trapezoidal rule at reltol = 5e-5. Two scratch runs of the stage bench at tt, started together on this machine while six to nine other runs shared its eight cores, took 1817 s of CPU for the deck of commit 3647427 (gear, 3e-5) and 948 s for the deck of commit 4ac8560 with the trapezoidal rule, 48 % less. The gain bench took 100 s against about 160 s.
+
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
 
@@ -488,10 +500,13 @@ What was tried
      - no change in iterations or time points, so every rejected time point is rejected on truncation error, not on Newton convergence
      - no
    * - trapezoidal integration
-     - on the gain bench at 5e-5, 30 % less CPU and the gain within 0.0005 % of the reference; on the stage bench at 5e-5, 35 % less CPU (873 s), but residues up to 0.07 mV from the gear run at 3e-5, in a pattern that follows the input as a gain error does
-     - no, the stage moves by more than 0.05 mV
+     - on the gain bench at 5e-5, 30 % less CPU and the gain within 0.0005 % of the reference; on the stage bench at 5e-5 on commit d2a954b, 35 % less CPU (873 s), but residues up to 0.07 mV from the gear run at 3e-5; on the decks of commits 3647427 and 4ac8560, residues within 0.03 mV of gear at 3e-5
+     - yes, from commit c81f5bc
+   * - one boost circuit for the boot switches that share input and clock
+     - 216 fewer MOS devices in the stage; the gain at tt moves by +0.005 %
+     - yes, except on the two halves of CS (gain −0.16 %)
    * - reltol = 5e-5
      - 22 % less CPU on the gain bench, gain within 0.0034 % of the reference
      - no, the margin is small, and it would still leave CI over its aim
 
-The remaining cut has to come from the circuit's device count and edges. A boot switch drives its pass device with 18 devices of logic and boost, so the boot switches hold 39 % of the stage's MOS devices and many of the nodes that set the step in the phase changes. Sharing the turn-off logic of the switches on one phase, or a lighter cell where a switch's terminals stay near a rail, is a change to the leaf cells and is left to their owners.
+The boot switches held 39 % of the stage's MOS devices and many of the nodes that set the step in the phase changes. Commit 4ac8560 shares the boost circuit of switches with one input and one clock, and the trapezoidal rule is now kept (see Trapezoidal integration, rerun).
