@@ -82,9 +82,9 @@ xdut vinp vinn vcp vcn vfp vfn phi2ae phi2be d_hi d_lo clk4 rst_n vrefp vrefn vc
 xnext vcp vcn vfp vfn phi2ae phi2be vref_next vbench 0
 + vc_bottom_p vc_top_p vc_bottom_n vc_top_n vf_bottom_p vf_top_p vf_bottom_n vf_top_n next_stage
 
-* Residues and gain need reltol = 5e-5 with trapezoidal integration to stay within
-* 0.05 mV and 0.005 % of a gear run at 1e-5; at the run default of 1e-4 the gain moves by 0.006 %.
-.option reltol=5e-5 method=trap
+* With trapezoidal integration every residue stays within 0.01 mV of a gear run at
+* reltol = 3e-5, which the gain bench's convergence runs put within 0.0011 % of one at 1e-5.
+.option reltol=1e-4 method=trap
 .tran 20p {tstop} 0 500p
 .save v(vinp_source) v(vinn_source) v(vc_bottom_p) v(vc_top_p) v(vc_bottom_n) v(vc_top_n) v(vf_bottom_p) v(vf_top_p) v(vf_bottom_n) v(vf_top_n) v(d_hi) v(d_lo)
 + v(xdut.phi1) v(xdut.phi1e) v(xdut.phi2a) v(xdut.phi2ae_seq) v(xdut.phi2b) v(xdut.phi2be_seq)

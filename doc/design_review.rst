@@ -105,7 +105,7 @@ The plan was reviewed before design work by reading it against the specification
    * - T5
      - At reltol = 1e-3 single residues moved by up to 1 mV input-referred against 1e-4, and nothing showed how far 1e-4 was from a converged answer.
      - Every residue and gain figure
-     - A convergence run at reltol = 1e-5 with tighter abstol, vntol and chgtol. The stage and gain benches run at reltol = 5e-5 with trapezoidal integration (commit c81f5bc onwards; 3e-5 with gear before).
+     - A convergence run at reltol = 1e-5 with tighter abstol, vntol and chgtol. The stage benches run with the trapezoidal rule at reltol = 1e-4 and the gain bench at 5e-5 (gear at 3e-5 before this session).
      - The recorded runs under Simulator tolerance below.
    * - T6
      - CI took 87 minutes on 8 cores, and a CI machine may have 2.
@@ -273,7 +273,7 @@ The stage bench was run in the same way at tt from the deck that ``signoff sim s
 Trapezoidal integration, rerun
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The trapezoidal rule was run again once the fine core was drawn and extracted, on scratch copies of the stage run of the CI rehearsal of commit 3647427 and of the stage and gain runs of commit 4ac8560 (boost circuits shared), each with only its ``.option`` line changed. On the gain bench at tt without mismatch (commit 4ac8560) the reference at reltol = 1e-5 with the tight abstol, vntol and chgtol gives gain_err_pct = −0.04100. Gear at 3e-5 gives −0.03988 (+0.0011 %), the trapezoidal rule at 5e-5 gives −0.04147 (−0.0005 %) in 100 s of CPU, and the same with a 500 ps maximum step −0.03949 (+0.0015 %) in 101 s, so the longer step saves nothing. No residue moves by more than 0.005 mV. On the stage bench at tt the trapezoidal rule at 5e-5 moves no residue by more than 0.03 mV input-referred against gear at 3e-5, on both commits (largest at levels 0 and 8, ±780 and ±676 mV), and at 3e-5 by no more than 0.02 mV. Every level is converted, and residue_err_mv reads 0.415 against 0.394 mV on commit 4ac8560.
+The trapezoidal rule was run again once the fine core was drawn and extracted, on scratch copies of the stage run of the CI rehearsal of commit 3647427 and of the stage and gain runs of commit 4ac8560 (boost circuits shared), each with only its ``.option`` line changed. On the gain bench at tt without mismatch (commit 4ac8560) the reference at reltol = 1e-5 with the tight abstol, vntol and chgtol gives gain_err_pct = −0.04100. Gear at 3e-5 gives −0.03988 (+0.0011 %), the trapezoidal rule at 5e-5 gives −0.04147 (−0.0005 %) in 100 s of CPU, and the same with a 500 ps maximum step −0.03949 (+0.0015 %) in 101 s, so the longer step saves nothing. No residue moves by more than 0.005 mV. On the stage bench at tt the trapezoidal rule at 5e-5 moves no residue by more than 0.03 mV input-referred against gear at 3e-5, on both commits (largest at levels 0 and 8, ±780 and ±676 mV), and at 3e-5 by no more than 0.02 mV. At 1e-4, on commit 4ac8560, no residue moves by more than 0.01 mV, in 713 s of CPU against 948 s at 5e-5. Every level is converted, and residue_err_mv reads 0.395 (1e-4) and 0.415 (5e-5) against 0.394 mV with gear. The stage, stage30 and limits benches therefore run with the trapezoidal rule at reltol = 1e-4. The gain bench cannot: at 1e-4 its gain moves by +0.0069 % from the reference (−0.03413 %), so it runs at 5e-5.
 
 The earlier stage run with the trapezoidal rule, on commit d2a954b, moved level 0 by 0.07 mV. That deck had the schematic fine core and separate boost circuits; it was not rerun, so the cause of the difference is not known.
 
@@ -464,7 +464,7 @@ Once every bench simulates the extracted fine core, the stage runs cost more. In
 Shared boost circuits and the trapezoidal rule
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Commit 4ac8560 gives each group of boot switches that share their input and their clock one boost circuit (boot_switch3 for the three sampling plates of each MDAC side, boot_switch2 for the coarse reset and clamp pairs and the sub-ADC's pair), which takes 216 MOS devices out of the stage, from 1,559 to 1,343 in the stage bench. The switches that carry vc onto the halves of CS keep their own (see the design failures). Commit c81f5bc runs the stage and gain benches with the trapezoidal rule at reltol = 5e-5. Two scratch runs of the stage bench at tt, started together on this machine while six to nine other runs shared its eight cores, took 1817 s of CPU for the deck of commit 3647427 (gear, 3e-5) and 948 s for the deck of commit 4ac8560 with the trapezoidal rule, 48 % less. The gain bench took 100 s against about 160 s.
+Commit 4ac8560 gives each group of boot switches that share their input and their clock one boost circuit (boot_switch3 for the three sampling plates of each MDAC side, boot_switch2 for the coarse reset and clamp pairs and the sub-ADC's pair), which takes 216 MOS devices out of the stage, from 1,559 to 1,343 in the stage bench. The switches that carry vc onto the halves of CS keep their own (see the design failures). The stage benches now run with the trapezoidal rule at reltol = 1e-4 and the gain bench at 5e-5. Two scratch runs of the stage bench at tt, started together on this machine while six to nine other runs shared its eight cores, took 1817 s of CPU for the deck of commit 3647427 (gear, 3e-5) and 948 s for the deck of commit 4ac8560 with the trapezoidal rule at 5e-5, 48 % less. At 1e-4 the stage took 713 s, under about the same load. The gain bench took 100 s against about 160 s.
 
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
@@ -501,7 +501,7 @@ What was tried
      - no
    * - trapezoidal integration
      - on the gain bench at 5e-5, 30 % less CPU and the gain within 0.0005 % of the reference; on the stage bench at 5e-5 on commit d2a954b, 35 % less CPU (873 s), but residues up to 0.07 mV from the gear run at 3e-5; on the decks of commits 3647427 and 4ac8560, residues within 0.03 mV of gear at 3e-5
-     - yes, from commit c81f5bc
+     - yes, at 1e-4 in the stage benches and 5e-5 in the gain bench
    * - one boost circuit for the boot switches that share input and clock
      - 216 fewer MOS devices in the stage; the gain at tt moves by +0.005 %
      - yes, except on the two halves of CS (gain −0.16 %)
