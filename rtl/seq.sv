@@ -51,18 +51,20 @@ module seq (
     gap_chain coarse_chain (.window(coarse_window), .delayed(coarse_delayed));
     gap_chain fine_chain   (.window(fine_window),   .delayed(fine_delayed));
 
-    // Phases: the early copy falls one gap before its phase, and a phase
-    // rises one gap after the previous phase fell
-    assign phi1e  = sample_window     & ~fine_delayed[2];
-    assign phi1   = sample_delayed[1] & ~fine_delayed[2];
-    assign phi2ae = coarse_window     & ~sample_delayed[2];
-    assign phi2a  = coarse_delayed[1] & ~sample_delayed[2];
-    assign phi2be = fine_window       & ~coarse_delayed[2];
-    assign phi2b  = fine_delayed[1]   & ~coarse_delayed[2];
-
     // Opamp enables: clamps released one gap after the bias switches close,
     // and the bias switches open one gap after the clamps return
     logic coarse_phase_delayed, fine_phase_delayed;
+
+    // Phases: the early copy falls one gap before its phase, and a phase
+    // rises one gap after the previous phase fell. The phase after an
+    // amplify half also waits for that opamp's bias switches to open, which
+    // otherwise fall one gate delay after it rises.
+    assign phi1e  = sample_window     & ~fine_delayed[2]   & ~en_f;
+    assign phi1   = sample_delayed[1] & ~fine_delayed[2]   & ~en_f;
+    assign phi2ae = coarse_window     & ~sample_delayed[2];
+    assign phi2a  = coarse_delayed[1] & ~sample_delayed[2];
+    assign phi2be = fine_window       & ~coarse_delayed[2] & ~en_c;
+    assign phi2b  = fine_delayed[1]   & ~coarse_delayed[2] & ~en_c;
 
     gap_delay coarse_enable_gap (.A(phi2a), .X(coarse_phase_delayed));
     gap_delay fine_enable_gap   (.A(phi2b), .X(fine_phase_delayed));
