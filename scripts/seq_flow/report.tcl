@@ -1,0 +1,105 @@
+# Sequencer after the flow: slack, kept delay cells and phase gaps
+
+set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+set results $::env(SEQ_RESULTS)
+
+define_corners slow fast
+read_liberty -corner slow $kit/sky130_fd_sc_hd__ss_n40C_1v60.lib
+read_liberty -corner fast $kit/sky130_fd_sc_hd__ff_n40C_1v95.lib
+read_db $results/6_final.odb
+read_sdc $results/6_final.sdc
+read_spef -corner slow $results/6_final.spef
+read_spef -corner fast $results/6_final.spef
+
+# Check the derate that the flow's final constraints carry
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Arrival at a port along exactly the given delay cells, latest over the matching paths
+proc arrival {corner delay edge port clock_edge cells} {
+    set first [lindex $cells 0]
+    set paths [find_timing_paths -${clock_edge}_from [get_clocks clk4] \
+        -through [get_pins $first.coarse_step/A] -${edge}_to [get_ports $port] \
+        -path_delay $delay -scenes $corner -unconstrained \
+        -endpoint_path_count 200 -group_path_count 200 -unique_paths_to_endpoint]
+    set best ""
+    foreach path_end $paths {
+        set used {}
+        foreach pin [lreverse [[$path_end path] pins]] {
+            set name [get_full_name [$pin instance]]
+            if {[regexp {^(.*)\.(coarse|fine)_step$} $name -> gap]} {
+                if {[lsearch -exact $used $gap] < 0} {
+                    lappend used $gap
+                }
+            }
+        }
+        if {$used eq $cells} {
+            set time [$path_end data_arrival_time]
+            if {$best eq "" || $time > $best} {
+                set best $time
+            }
+        }
+    }
+    if {$best eq ""} {
+        puts "seq_flow: no path to $port $edge through $cells at $corner"
+        exit 1
+    }
+    return $best
+}
+
+# A phase rises once the last of its causes has arrived
+proc rise {corner delay port clock_edge causes} {
+    set latest ""
+    foreach cells $causes {
+        set time [arrival $corner $delay rise $port $clock_edge $cells]
+        if {$latest eq "" || $time > $latest} {
+            set latest $time
+        }
+    }
+    return $latest
+}
+
+# Phase gaps: latest delays at the slow corner, earliest at the fast one
+set gaps {
+    phi1 phi2a rise {sample_chain.stage1}
+        {{sample_chain.stage1 sample_chain.stage2}}
+    phi2a phi2b fall {coarse_chain.stage1}
+        {{coarse_chain.stage1 coarse_chain.stage2} {coarse_chain.stage1 coarse_enable_gap}}
+    phi2b phi1 rise {fine_chain.stage1}
+        {{fine_chain.stage1 fine_chain.stage2} {fine_chain.stage1 fine_enable_gap} {sample_chain.stage1}}
+}
+foreach {corner delay} {slow max fast min} {
+    foreach {falling rising clock_edge fall_cells rise_causes} $gaps {
+        set fall_time [arrival $corner $delay fall $falling $clock_edge $fall_cells]
+        set rise_time [rise $corner $delay $rising $clock_edge $rise_causes]
+        set gap [sta::time_sta_ui [expr {$rise_time - $fall_time}]]
+        puts [format "gap_%s_%s_%s_ns = %.3f" $falling $rising $corner $gap]
+    }
+}
+
+# Worst slack over both corners, after the gaps, since OpenSTA finds no unconstrained
+# path once a worst slack has been asked for
+foreach corner {slow fast} {
+    puts [format "seq_flow: %s corner, setup slack %.3f ns, hold slack %.3f ns" $corner \
+        [sta::worst_slack -max -scene $corner] [sta::worst_slack -min -scene $corner]]
+}
+puts [format "setup_slack_ns = %.3f" [sta::worst_slack -max]]
+puts [format "hold_slack_ns = %.3f" [sta::worst_slack -min]]
+
+# Every delay cell of the synthesised netlist must still be there, on its own master
+set block [ord::get_db_block]
+set missing 0
+set kept 0
+foreach line [split $::env(SEQ_DELAY_CELLS) "\n"] {
+    lassign $line name master
+    if {$name eq ""} continue
+    set inst [$block findInst $name]
+    if {$inst eq "NULL" || [[$inst getMaster] getName] ne $master} {
+        puts "seq_flow: delay cell $name ($master) is missing from the routed design"
+        incr missing
+    } else {
+        incr kept
+    }
+}
+puts "delay_cells_kept = $kept"
+puts "delay_cells_missing = $missing"
