@@ -14,7 +14,7 @@ JOBS ?= 3
 TMPDIR ?= /tmp
 export TMPDIR
 
-.PHONY: all build netlist synth layout lvs tools typ corners mc limits stress headroom crossed switches check clean
+.PHONY: all build netlist synth seq layout lvs tools typ corners mc limits stress headroom crossed switches check clean
 
 all: build
 
@@ -24,7 +24,7 @@ build: netlist synth layout
 tools:
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "missing: kit $(PDK) under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@test "$(PDK)" = sky130A || { echo "missing: kit $(PDK) is not the sky130A kit that the design is drawn for"; exit 1; }
-	@for tool in xschem ngspice tclsh yosys openroad magic netgen signoff; do \
+	@for tool in xschem ngspice tclsh yosys openroad iverilog vvp magic netgen signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing: $$tool on PATH"; exit 1; }; done
 
 netlist: tools $(NETLISTS)
@@ -46,6 +46,16 @@ $(BUILD)/seq/seq.cdl: $(BUILD)/seq/seq.v scripts/cdl.tcl
 	@SEQ_NETLIST=$< SEQ_CDL=$@ openroad -no_init -exit scripts/cdl.tcl > $(BUILD)/seq/cdl.log 2>&1 \
 	  || { cat $(BUILD)/seq/cdl.log; exit 1; }
 	@tail -n 1 $(BUILD)/seq/cdl.log
+
+# Sequencer: unit-delay bench and reset test in Icarus, then the stock OpenROAD flow
+seq: synth
+	@set -o pipefail; tclsh scripts/seq_bench.tcl | tee $(BUILD)/seq/bench.out
+	@set -o pipefail; tclsh scripts/seq_flow.tcl | tee $(BUILD)/seq/flow.out
+	@grep -qx 'failures = 0' $(BUILD)/seq/bench.out || { echo "seq: the bench has failed checks"; exit 1; }
+	@grep -qx 'unknown_outputs = 0' $(BUILD)/seq/bench.out || { echo "seq: outputs unknown in the reset test"; exit 1; }
+	@grep -qx 'route_violations = 0' $(BUILD)/seq/flow.out || { echo "seq: route violations"; exit 1; }
+	@! grep -qE '^(setup|hold)_slack_ns = -' $(BUILD)/seq/flow.out || { echo "seq: negative slack"; exit 1; }
+	@echo "seq: bench, reset test and flow met"
 
 # Fine core drawn in Magic
 LAYOUT := build/layout/fine_core.gds
