@@ -166,3 +166,11 @@ With the tail at 0.23 V, the wakeup bench read 10.3 mV at ss_cold (limit 10 mV) 
 ## Fine core: a clock wired beside one half of each pair
 
 In the whole CI rehearsal of the first drawn core, every level at every corner missed, with the fine output about 5 mV off in the same direction at each level (tt stage bench: residue_err_mv 2.71, wrong_levels 16). The extraction showed 3.0 fF from the opamp's tail enable en to sum_p against 0.24 fF to sum_n, and 3.3 fF from en to vfp against 0.25 fF to vfn. The rows ordered their tracks with the p half of each pair at one end and the n half at the other, so the p half sat beside the enable's track over the whole row. Each pair's two tracks now run side by side between grounded tracks, nearest the row, and the en couplings to sum_p and sum_n are 0.16 fF each. The gain bench at tt (nominal sample, extracted core) then read residue errors of 0.01 and 0.12 mV at ±150 mV, against 2.40 and 2.26 mV before.
+
+## Sequencer: bias switches open after the next phase rises
+
+The unit-delay sequencer bench (`tclsh scripts/seq_bench.tcl`) on the sequencer of commit d6fcb7c printed 37 failures of the check that no opamp is enabled outside its half: en_c was still high when phi2b rose, and en_f when phi1 rose, once in every conversion. The enable of each opamp came one gap after its phase fell, and the next phase rose one gap after the same edge, so the bias switches opened one OR-gate delay after the next phase had started. The order was set by gate delays alone. phi2b and phi2be now also wait for en_c to fall, and phi1 and phi1e for en_f, which adds about two gate delays to those two gaps. The bench then prints no failure of the sequencer's own checks.
+
+## Sequencer gaps at the kit's slow library corner
+
+`tclsh scripts/seq_flow.tcl` on commit 4514e8c reported phase gaps of 2.07 ns (phi1 to phi2a), 2.72 ns (phi2a to phi2b) and 2.42 ns (phi2b to phi1) from static timing at ss_n40C_1v60 with a 5 % late derate, and 0.59 to 0.74 ns at ff_n40C_1v95. The architecture allows at most 1 ns at ss_cold, where the stage bench of the CI rehearsal of commit 3647427 measured gaps of 0.56 to 0.67 ns at 1.71 V. The library is characterised at 1.60 V, and each phase is driven by a nor2b_1 or nor3b_1 whose rising edge takes 0.7 ns into the phase's load there, which the flow does not size up because the outputs carry no clock budget. With ss_n40C_1v76 the same design gives 1.49 to 1.94 ns. No fix has been made. The gaps at 1.71 V need a library or a transistor run at that supply, and the phase gates may need a larger drive.
