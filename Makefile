@@ -14,7 +14,7 @@ JOBS ?= 3
 TMPDIR ?= /tmp
 export TMPDIR
 
-.PHONY: all build netlist synth seq layout lvs tools typ corners mc limits stress headroom crossed switches check clean
+.PHONY: all build netlist synth seq datasheet layout lvs tools typ corners mc limits stress headroom crossed switches check clean
 
 all: build
 
@@ -93,9 +93,11 @@ corners: build
 # Whole stage at typical over fixed-seed mismatch samples
 mc: build
 	signoff sim $(CONFIG) stage --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(BUILD)/mc
-	@for folder in $(BUILD)/mc/spec/stage/tt_sample_*; do \
+	@set -o pipefail; for folder in $(BUILD)/mc/spec/stage/tt_sample_*; do \
 	  echo "== stage at tt, $$(basename $$folder)"; \
-	  grep -E '^(residue_err_mv|wrong_levels|power_mw|min_gap_ns) =' $$folder/post.log || exit 1; done
+	  grep -E '^(residue_err_mv|wrong_levels|power_mw|min_gap_ns) =' $$folder/post.log || exit 1; \
+	done | tee $(BUILD)/mc/report.txt
+	@tclsh scripts/record.tcl mc $(BUILD)/mc/report.txt
 
 # Switch on-resistance over the signal range at ss_cold
 switches: build
@@ -116,6 +118,7 @@ stress: build
 	    || { tail -n 5 $(STRESS)/$$corner.log; exit 1; }; \
 	  tclsh scripts/stress.tcl report $(STRESS)/$$corner/spec/stress/$$corner/run.log xsample $$corner 1.89 || exit 1; \
 	done | tee $(STRESS)/report.txt
+	@tclsh scripts/record.tcl stress $(STRESS)/report.txt
 
 # Stage from reset at the extreme corners, with full scale, over range and trip points
 LIMITS := build/limits
@@ -139,6 +142,7 @@ limits: build
 	  echo "== stage from reset at $$corner"; \
 	  cat $(LIMITS)/$$corner/spec/limits/$$corner/post.log || { tail -n 5 $(LIMITS)/$$corner.log; exit 1; }; \
 	done | tee $(LIMITS)/report.txt
+	@tclsh scripts/record.tcl limits $(LIMITS)/report.txt
 
 # Fine stack headroom in phi2b, on the schematic: the bench reads each device's Vdsat,
 # which the extracted core's renumbered devices do not give
@@ -152,7 +156,15 @@ headroom: build
 
 # Block benches at corners outside the locked set
 crossed: build
-	@tclsh scripts/crossed.tcl
+	@mkdir -p $(BUILD)/crossed
+	@set -o pipefail; tclsh scripts/crossed.tcl | tee $(BUILD)/crossed/report.txt
+	@tclsh scripts/record.tcl crossed $(BUILD)/crossed/report.txt
+
+# Datasheet from a sign-off run and the records of the long runs
+RUN ?= build/signoff/enkstage
+FINE_RUN ?= build/signoff/fine_core
+datasheet:
+	@tclsh scripts/datasheet.tcl $(RUN) $(FINE_RUN)
 
 # Project tests: measurement code, netlist rules, tool messages
 check: build
