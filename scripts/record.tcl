@@ -1,16 +1,12 @@
 #!/usr/bin/env tclsh
 # Records of the long runs
-#
-# Usage: tclsh scripts/record.tcl TARGET REPORT [OUTPUT]
-# Writes doc/records/TARGET.md (or OUTPUT) from the report that make TARGET
-# left, for the datasheet. TARGET is limits, stress, mc or crossed.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 lassign $argv target report output
 if {$report eq "" || $target ni {limits stress mc crossed}} {
-    puts stderr "usage: record.tcl limits|stress|mc|crossed REPORT"
+    puts stderr "usage: record.tcl limits|stress|mc|crossed REPORT \[OUTPUT\]"
     exit 2
 }
 if {![file readable $report]} {

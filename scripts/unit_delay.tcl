@@ -1,10 +1,5 @@
 #!/usr/bin/env tclsh
 # Unit delays on kit cells
-#
-# Usage: tclsh scripts/unit_delay.tcl NETLIST OUTPUT
-# Every output pin of every kit cell in a Yosys netlist is moved onto a fresh
-# net that drives the old one through a continuous assignment of `CELL_DELAY.
-# The kit's functional models are zero-delay except for their flip-flops.
 
 lassign $argv netlist output
 if {$output eq ""} {
@@ -27,7 +22,8 @@ foreach line [split [read $channel] "\n"] {
 }
 close $channel
 
-# Move each cell output onto its own net
+# Move each cell output onto its own net, which drives the old one through
+# `CELL_DELAY. The kit's functional models have no delay but in their flip-flops.
 set channel [open $netlist]
 set text [read $channel]
 close $channel
