@@ -19,21 +19,24 @@ set ::env(SEQ_ROOT) $root
 set ::env(WORK_HOME) $work
 set results $work/results/sky130hd/seq/base
 
-# Run the stock flow one stage at a time, timing the whole
+# Run the stock flow once, naming each step as it starts
 set start [clock milliseconds]
-set cpu 0.0
-foreach stage {synth floorplan place cts route finish} {
-    puts "seq_flow: $stage"
-    if {[catch {exec /usr/bin/time -f "%U %S" -o $work/$stage.time \
-            make -C $flow_home DESIGN_CONFIG=$root/scripts/seq_flow/config.mk $stage \
-            >& $work/$stage.log} message]} {
-        puts [exec tail -n 20 $work/$stage.log]
-        puts "seq_flow: $stage failed"
-        exit 1
+set log [open $work/flow.log w]
+set channel [open "|/usr/bin/time -f {%U %S} -o $work/flow.time make -C $flow_home DESIGN_CONFIG=$root/scripts/seq_flow/config.mk 2>@1"]
+while {[gets $channel line] >= 0} {
+    puts $log $line
+    if {[regexp {^Running \S+, stage (\S+)} $line -> step]} {
+        puts "seq_flow: $step"
     }
-    lassign [split [string trim [exec tail -n 1 $work/$stage.time]]] user system
-    set cpu [expr {$cpu + $user + $system}]
 }
+close $log
+if {[catch {close $channel}]} {
+    puts [exec tail -n 20 $work/flow.log]
+    puts "seq_flow: the flow failed"
+    exit 1
+}
+lassign [split [string trim [exec tail -n 1 $work/flow.time]]] user system
+set cpu [expr {$user + $system}]
 set wall [expr {([clock milliseconds] - $start) / 1000.0}]
 puts [format "seq_flow: flow took %.0f s of CPU and %.0f s of wall time" $cpu $wall]
 
