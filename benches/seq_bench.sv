@@ -166,7 +166,6 @@ module seq_bench;
     end
 
     // Residue of each conversion against 2*vin - D*Vref
-    real sampled;
     int code;
     real expected;
 
@@ -233,10 +232,9 @@ module seq_bench;
         @(posedge phi2a);
         #(0.4 * CLOCK_PERIOD);
         rst_n = 1'b0;
-        $display("seq_bench: reset asserted again at %0.3f ns, in phi2a", $realtime);
-        #(CLOCK_PERIOD);
         watching = 1'b1;
-        #(2.7 * CLOCK_PERIOD);
+        $display("seq_bench: reset asserted again at %0.3f ns, in phi2a", $realtime);
+        #(3.7 * CLOCK_PERIOD);
         rst_n = 1'b1;
         repeat (WARMUP) @(posedge phi1);
         #(4 * CLOCK_PERIOD);
