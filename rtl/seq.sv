@@ -44,34 +44,37 @@ module seq (
     assign coarse_window = period[1] | late1;
     assign fine_window   = late2 | period[3];
 
-    // Two kit delay cells behind each window
+    // Two kit delay cells behind each window, with a tap between the cells
+    // of the second gap
     logic [2:1] sample_delayed, coarse_delayed, fine_delayed;
+    logic coarse_tap, fine_tap;
 
-    gap_chain sample_chain (.window(sample_window), .delayed(sample_delayed));
-    gap_chain coarse_chain (.window(coarse_window), .delayed(coarse_delayed));
-    gap_chain fine_chain   (.window(fine_window),   .delayed(fine_delayed));
-
-    // Opamp enables: clamps released one gap after the bias switches close,
-    // and the bias switches open one gap after the clamps return
-    logic coarse_phase_delayed, fine_phase_delayed;
+    gap_chain sample_chain (.window(sample_window), .delayed(sample_delayed), .tap());
+    gap_chain coarse_chain (.window(coarse_window), .delayed(coarse_delayed), .tap(coarse_tap));
+    gap_chain fine_chain   (.window(fine_window),   .delayed(fine_delayed),   .tap(fine_tap));
 
     // Phases: the early copy falls one gap before its phase, and a phase
-    // rises one gap after the previous phase fell. The phase after an
-    // amplify half also waits for that opamp's bias switches to open, which
-    // otherwise fall one gate delay after it rises.
-    assign phi1e  = sample_window     & ~fine_delayed[2]   & ~en_f;
-    assign phi1   = sample_delayed[1] & ~fine_delayed[2]   & ~en_f;
+    // rises one gap after the previous phase fell
+    assign phi1e  = sample_window     & ~fine_delayed[2];
+    assign phi1   = sample_delayed[1] & ~fine_delayed[2];
     assign phi2ae = coarse_window     & ~sample_delayed[2];
     assign phi2a  = coarse_delayed[1] & ~sample_delayed[2];
-    assign phi2be = fine_window       & ~coarse_delayed[2] & ~en_c;
-    assign phi2b  = fine_delayed[1]   & ~coarse_delayed[2] & ~en_c;
+    assign phi2be = fine_window       & ~coarse_delayed[2];
+    assign phi2b  = fine_delayed[1]   & ~coarse_delayed[2];
 
-    gap_delay coarse_enable_gap (.A(phi2a), .X(coarse_phase_delayed));
-    gap_delay fine_enable_gap   (.A(phi2b), .X(fine_phase_delayed));
+    // Opamp enables: clamps released one gap after the phase rises and
+    // returned as it falls. The bias switches follow the tap in the window's
+    // second gap, so they close before the phase rises and open before the
+    // next phase rises. Timed from the phase, they would open one gate delay
+    // after the next phase rose.
+    logic coarse_phase_delayed, fine_phase_delayed;
 
-    assign en_c  = phi2a | coarse_phase_delayed;
+    gap_delay coarse_enable_gap (.A(phi2a), .X(coarse_phase_delayed), .middle());
+    gap_delay fine_enable_gap   (.A(phi2b), .X(fine_phase_delayed),   .middle());
+
+    assign en_c  = phi2a | coarse_tap;
     assign run_c = phi2a & coarse_phase_delayed;
-    assign en_f  = phi2b | fine_phase_delayed;
+    assign en_f  = phi2b | fine_tap;
     assign run_f = phi2b & fine_phase_delayed;
 
     // Strobe: one gap after phi1 falls, held until the next phi1
@@ -81,11 +84,12 @@ endmodule
 
 module gap_chain (
     input  logic       window,
-    output logic [2:1] delayed
+    output logic [2:1] delayed,
+    output logic       tap
 );
 
-    gap_delay stage1 (.A(window),     .X(delayed[1]));
-    gap_delay stage2 (.A(delayed[1]), .X(delayed[2]));
+    gap_delay stage1 (.A(window),     .X(delayed[1]), .middle());
+    gap_delay stage2 (.A(delayed[1]), .X(delayed[2]), .middle(tap));
 
 endmodule
 
@@ -93,10 +97,9 @@ endmodule
 // alone came out at 0.27 ns at ff_cold, under the 0.3 ns floor.
 module gap_delay (
     input  logic A,
-    output logic X
+    output logic X,
+    output logic middle
 );
-
-    logic middle;
 
     // Keep these cells through synthesis and the flow, because they set every gap
     (* keep, dont_touch = "true" *)
