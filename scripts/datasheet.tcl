@@ -168,8 +168,8 @@ set gap_rows {}
 set flow_lines {}
 if {$flow_log ne ""} {
     foreach line [split [slurp $flow_log] "\n"] {
-        if {[regexp {^gap_(\w+)_(\w+)_(slow|fast)_ns = (\S+)} $line -> falling rising corner value]} {
-            dict set gaps "$falling $rising" $corner $value
+        if {[regexp {^gap_(\w+)_(slow|fast)_ns = (\S+)} $line -> name corner value]} {
+            dict set gaps $name $corner $value
         } elseif {[regexp {^(delay_cells_kept|delay_cells_missing) = (\d+)} $line -> name value]} {
             dict set flow_figures $name $value
         } elseif {[regexp {^seq_flow: flow took .*} $line text]} {
@@ -177,10 +177,18 @@ if {$flow_log ne ""} {
         }
     }
     if {[info exists gaps]} {
-        foreach pair [dict keys $gaps] {
-            lassign $pair falling rising
-            lappend gap_rows [list "$falling falls, $rising rises" \
-                [dict get $gaps $pair slow] [dict get $gaps $pair fast]]
+        set labels {
+            phi1_phi2a "phi1 falls, phi2a rises"
+            phi2a_phi2b "phi2a falls, phi2b rises"
+            phi2b_phi1 "phi2b falls, phi1 rises"
+            en_c_run_c "en_c rises, run_c rises"
+            en_f_run_f "en_f rises, run_f rises"
+            en_c_phi2b "en_c falls, phi2b rises"
+            en_f_phi1 "en_f falls, phi1 rises"
+        }
+        foreach name [dict keys $gaps] {
+            set label [expr {[dict exists $labels $name] ? [dict get $labels $name] : $name}]
+            lappend gap_rows [list $label [dict get $gaps $name slow] [dict get $gaps $name fast]]
         }
     }
 }
@@ -300,10 +308,17 @@ append text "\n"
 
 append text "## Sequencer\n\n"
 if {[llength $gap_rows]} {
-    append text "Phase gaps from static timing of the routed sequencer, in ns, at the slow library corner\n"
+    append text "Gaps between phases, and between each opamp's enables and the phases, from static timing\n"
+    append text "of the routed sequencer, in ns, at the slow library corner\n"
     append text "(ss, −40 °C, 1.60 V, latest delays) and the fast one (ff, −40 °C, 1.95 V, earliest delays),\n"
-    append text "each with a 5 % derate. The delay cells kept in the routed design number\n"
-    append text "[dict get $flow_figures delay_cells_kept], and [dict get $flow_figures delay_cells_missing] are missing.\n"
+    append text "each with a 5 % derate.\n"
+    set kept [dict get $flow_figures delay_cells_kept]
+    set missing [dict get $flow_figures delay_cells_missing]
+    if {$missing == 0} {
+        append text "All $kept delay cells of the synthesised netlist are in the routed design.\n"
+    } else {
+        append text "$missing of the [expr {$kept + $missing}] delay cells of the synthesised netlist are missing from the routed design.\n"
+    }
     foreach line $flow_lines {
         append text "The [string trim $line].\n"
     }

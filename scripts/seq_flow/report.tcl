@@ -47,33 +47,51 @@ proc arrival {corner delay edge port clock_edge cells} {
     return $best
 }
 
-# A phase rises once the last of its causes has arrived
-proc rise {corner delay port clock_edge causes} {
-    set latest ""
+# An edge that waits for several others comes with the last of them
+proc latest {corner delay edge port clock_edge causes} {
+    set result ""
     foreach cells $causes {
-        set time [arrival $corner $delay rise $port $clock_edge $cells]
-        if {$latest eq "" || $time > $latest} {
-            set latest $time
+        set time [arrival $corner $delay $edge $port $clock_edge $cells]
+        if {$result eq "" || $time > $result} {
+            set result $time
         }
     }
-    return $latest
+    return $result
 }
 
-# Phase gaps: latest delays at the slow corner, earliest at the fast one
+# Gaps between phases, and the spacing of each opamp's enables against the
+# phases: from one edge (port, direction, the delay cells of each cause) to the
+# next, both launched by the same clock edge. Latest delays at the slow corner,
+# earliest at the fast one.
 set gaps {
-    phi1 phi2a rise {sample_chain.stage1}
-        {{sample_chain.stage1 sample_chain.stage2}}
-    phi2a phi2b fall {coarse_chain.stage1}
-        {{coarse_chain.stage1 coarse_chain.stage2} {coarse_chain.stage1 coarse_enable_gap}}
-    phi2b phi1 rise {fine_chain.stage1}
-        {{fine_chain.stage1 fine_chain.stage2} {fine_chain.stage1 fine_enable_gap} {sample_chain.stage1}}
+    phi1_phi2a rise
+        phi1 fall {{sample_chain.stage1}}
+        phi2a rise {{sample_chain.stage1 sample_chain.stage2}}
+    phi2a_phi2b fall
+        phi2a fall {{coarse_chain.stage1}}
+        phi2b rise {{coarse_chain.stage1 coarse_chain.stage2}}
+    phi2b_phi1 rise
+        phi2b fall {{fine_chain.stage1}}
+        phi1 rise {{fine_chain.stage1 fine_chain.stage2} {sample_chain.stage1}}
+    en_c_run_c rise
+        en_c rise {{coarse_chain.stage1 coarse_chain.stage2}}
+        run_c rise {{sample_chain.stage1 sample_chain.stage2 coarse_enable_gap} {coarse_chain.stage1 coarse_enable_gap}}
+    en_f_run_f fall
+        en_f rise {{fine_chain.stage1 fine_chain.stage2}}
+        run_f rise {{coarse_chain.stage1 coarse_chain.stage2 fine_enable_gap} {fine_chain.stage1 fine_enable_gap}}
+    en_c_phi2b fall
+        en_c fall {{coarse_chain.stage1} {coarse_chain.stage1 coarse_chain.stage2}}
+        phi2b rise {{coarse_chain.stage1 coarse_chain.stage2}}
+    en_f_phi1 rise
+        en_f fall {{fine_chain.stage1} {fine_chain.stage1 fine_chain.stage2}}
+        phi1 rise {{fine_chain.stage1 fine_chain.stage2} {sample_chain.stage1}}
 }
 foreach {corner delay} {slow max fast min} {
-    foreach {falling rising clock_edge fall_cells rise_causes} $gaps {
-        set fall_time [arrival $corner $delay fall $falling $clock_edge $fall_cells]
-        set rise_time [rise $corner $delay $rising $clock_edge $rise_causes]
-        set gap [sta::time_sta_ui [expr {$rise_time - $fall_time}]]
-        puts [format "gap_%s_%s_%s_ns = %.3f" $falling $rising $corner $gap]
+    foreach {name clock_edge first first_edge first_causes second second_edge second_causes} $gaps {
+        set first_time [latest $corner $delay $first_edge $first $clock_edge $first_causes]
+        set second_time [latest $corner $delay $second_edge $second $clock_edge $second_causes]
+        set gap [sta::time_sta_ui [expr {$second_time - $first_time}]]
+        puts [format "gap_%s_%s_ns = %.3f" $name $corner $gap]
     }
 }
 
