@@ -1,4 +1,4 @@
-# Sequencer after the flow: slack, kept delay cells and phase gaps
+# Sequencer after the flow
 
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set results $::env(SEQ_RESULTS)
@@ -11,7 +11,7 @@ read_sdc $results/6_final.sdc
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
 
-# Check the derate that the flow's final constraints carry
+# Apply the derate again, whatever the flow's final constraints kept of it
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
