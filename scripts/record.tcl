@@ -121,9 +121,20 @@ switch $target {
         }
         set body [table {Corner {Voltages over 1.89 V} {Vgs (V)} {Vgd (V)} {Vds (V)} \
             {Gate to bulk (V)} {Gate to bulk, no channel (V)}} $rows]
-        if {[llength $over]} {
-            append body "\nOver 1.89 V:\n\n"
-            append body [table {Corner Device Quantity {Peak (V)}} $over]
+        # List the largest ten of each corner, as the report gives them largest first
+        set listed {}
+        set left 0
+        foreach corner [dict keys $counts] {
+            set items [lsearch -all -inline -index 0 $over $corner]
+            lappend listed {*}[lrange $items 0 9]
+            incr left [expr {max(0, [llength $items] - 10)}]
+        }
+        if {[llength $listed]} {
+            append body "\nLargest voltages over 1.89 V:\n\n"
+            append body [table {Corner Device Quantity {Peak (V)}} $listed]
+            if {$left} {
+                append body "\nAnd $left more over 1.89 V.\n"
+            }
         }
     }
     crossed {

@@ -57,7 +57,7 @@ set text [record_text mc]
 check "mc missing figure said" {[string match "*| tt_sample_2 | 4.94 | 16 | 1.30 | not printed |*" $text]} $text
 set text [record_text stress]
 check "stress worst vgd by magnitude" {[string match "*| ff_cold | 2 | 1.800 (M9) | 1.900 (M14) | 2.100 (M14) |*" $text]} $text
-check "stress lists voltages over the limit" {[string match "*| ff_cold | M14 | vds | 2.100 |*" $text]} $text
+check "stress lists the largest voltages over the limit" {[string match "*| ff_cold | M14 | vds | 2.100 |*" $text]} $text
 set text [record_text crossed]
 check "crossed figures" {[string match "*| stability | sf_cold | pm_coarse_deg = 58.2, pm_fine_deg = 93.1 |*" $text]} $text
 check "crossed missed row" {[string match "*| gain_error | -0.465 %*" $text]} $text
