@@ -126,8 +126,39 @@ The run has not been recorded.
 
 ### Boot switch device voltages (make stress)
 
-The run has not been recorded.
-An earlier run, made before the records existed, is described in Design failures under Boot switch: device voltages over 1.89 V at the fast corners.
+Recorded by `make stress` on commit 33700ab, 2026-12-20 15:43 UTC.
+
+| Corner | Voltages over 1.89 V | Vgs (V) | Vgd (V) | Vds (V) | Gate to bulk (V) | Gate to bulk, no channel (V) |
+|---|---|---|---|---|---|---|
+| ff_cold | 44 | 1.975 (m10) | 1.972 (m10) | 2.097 (m14) | 2.936 (m2) | 1.890 (m9) |
+| ff_hot | 43 | 2.000 (m7) | 1.989 (m3) | 2.071 (m9) | 2.932 (m2) | 1.890 (m9) |
+
+Largest voltages over 1.89 V:
+
+| Corner | Device | Quantity | Peak (V) |
+|---|---|---|---|
+| ff_cold | m14 | vds | 2.097 |
+| ff_cold | m9 | vds | 2.081 |
+| ff_cold | m19 | vds | 1.992 |
+| ff_cold | m10 | vgs | 1.975 |
+| ff_cold | m12 | vds | 1.975 |
+| ff_cold | m10 | vgd | 1.972 |
+| ff_cold | m12 | vgs | 1.971 |
+| ff_cold | m11 | vgd | 1.970 |
+| ff_cold | m12 | vgd | 1.970 |
+| ff_cold | m14 | vgs | 1.969 |
+| ff_hot | m9 | vds | 2.071 |
+| ff_hot | m14 | vds | 2.068 |
+| ff_hot | m7 | vgs | 2.000 |
+| ff_hot | m3 | vgd | 1.989 |
+| ff_hot | m19 | vds | 1.964 |
+| ff_hot | m17 | vgd | 1.964 |
+| ff_hot | m10 | vds | 1.960 |
+| ff_hot | m17 | vgs | 1.960 |
+| ff_hot | m10 | vgs | 1.959 |
+| ff_hot | m12 | vds | 1.959 |
+
+And 67 more over 1.89 V.
 
 ### Crossed corners (make crossed)
 
