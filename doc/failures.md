@@ -173,4 +173,4 @@ The unit-delay sequencer bench (`tclsh scripts/seq_bench.tcl`) on the sequencer 
 
 ## Sequencer gaps at the kit's slow library corner
 
-`tclsh scripts/seq_flow.tcl` on commit 27fc05b reported phase gaps of 1.69 ns (phi1 to phi2a), 1.70 ns (phi2a to phi2b) and 1.38 ns (phi2b to phi1) from static timing at ss_n40C_1v60 with a 5 % late derate, and 0.43 to 0.51 ns at ff_n40C_1v95. The architecture allows at most 1 ns at ss_cold, where the stage bench of the CI rehearsal of commit 3647427 measured gaps of 0.56 to 0.67 ns at 1.71 V. The library is characterised at 1.60 V, and each phase leaves through a nor2b_1 and the flow's buf_2 port buffer, which there takes 0.72 ns to rise into the 50 fF load that the constraints give each output against 0.39 ns to fall. The flow does not size them up, because the outputs carry no clock budget. On the first fix of the enables (commit 4514e8c), ss_n40C_1v76 gave gaps about 0.6 ns shorter than ss_n40C_1v60. No fix has been made. The gaps at 1.71 V need a library or a transistor run at that supply, and the phase gates may need a larger drive.
+`tclsh scripts/seq_flow.tcl` on commit 27fc05b reported phase gaps of 1.69 ns (phi1 to phi2a), 1.70 ns (phi2a to phi2b) and 1.38 ns (phi2b to phi1) from static timing at ss_n40C_1v60 with a 5 % late derate, and 0.43 to 0.51 ns at ff_n40C_1v95. The architecture allows at most 1 ns at ss_cold, where the stage bench of the CI rehearsal of commit 3647427 measured gaps of 0.56 to 0.67 ns at 1.71 V. The library is characterised at 1.60 V, and each phase leaves through a nor2b_1 and the flow's buf_2 port buffer, which there takes 0.72 ns to rise into the 50 fF load that the constraints give each output against 0.39 ns to fall. The flow does not size them up, because the outputs carry no clock budget. On the first fix of the enables (commit 4514e8c), ss_n40C_1v76 gave gaps 0.6 to 0.8 ns shorter than ss_n40C_1v60. No fix has been made. The gaps at 1.71 V need a library or a transistor run at that supply, and the phase gates may need a larger drive.
