@@ -14,7 +14,7 @@ JOBS ?= 3
 TMPDIR ?= /tmp
 export TMPDIR
 
-.PHONY: all build netlist synth layout lvs tools typ corners mc limits stress headroom crossed switches check clean
+.PHONY: all build netlist synth seq datasheet layout lvs tools typ corners mc limits stress headroom crossed switches check clean
 
 all: build
 
@@ -24,7 +24,7 @@ build: netlist synth layout
 tools:
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "missing: kit $(PDK) under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@test "$(PDK)" = sky130A || { echo "missing: kit $(PDK) is not the sky130A kit that the design is drawn for"; exit 1; }
-	@for tool in xschem ngspice tclsh yosys openroad magic netgen signoff; do \
+	@for tool in xschem ngspice tclsh yosys openroad iverilog vvp magic netgen signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing: $$tool on PATH"; exit 1; }; done
 
 netlist: tools $(NETLISTS)
@@ -46,6 +46,16 @@ $(BUILD)/seq/seq.cdl: $(BUILD)/seq/seq.v scripts/cdl.tcl
 	@SEQ_NETLIST=$< SEQ_CDL=$@ openroad -no_init -exit scripts/cdl.tcl > $(BUILD)/seq/cdl.log 2>&1 \
 	  || { cat $(BUILD)/seq/cdl.log; exit 1; }
 	@tail -n 1 $(BUILD)/seq/cdl.log
+
+# Sequencer: unit-delay bench and reset test in Icarus, then the stock OpenROAD flow
+seq: synth
+	@set -o pipefail; tclsh scripts/seq_bench.tcl | tee $(BUILD)/seq/bench.out
+	@set -o pipefail; tclsh scripts/seq_flow.tcl | tee $(BUILD)/seq/flow.out
+	@grep -qx 'failures = 0' $(BUILD)/seq/bench.out || { echo "seq: the bench has failed checks"; exit 1; }
+	@grep -qx 'unknown_outputs = 0' $(BUILD)/seq/bench.out || { echo "seq: outputs unknown in the reset test"; exit 1; }
+	@grep -qx 'route_violations = 0' $(BUILD)/seq/flow.out || { echo "seq: route violations"; exit 1; }
+	@! grep -qE '^(setup|hold)_slack_ns = -' $(BUILD)/seq/flow.out || { echo "seq: negative slack"; exit 1; }
+	@echo "seq: bench, reset test and flow met"
 
 # Fine core drawn in Magic
 LAYOUT := build/layout/fine_core.gds
@@ -83,9 +93,11 @@ corners: build
 # Whole stage at typical over fixed-seed mismatch samples
 mc: build
 	signoff sim $(CONFIG) stage --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(BUILD)/mc
-	@for folder in $(BUILD)/mc/spec/stage/tt_sample_*; do \
+	@set -o pipefail; for folder in $(BUILD)/mc/spec/stage/tt_sample_*; do \
 	  echo "== stage at tt, $$(basename $$folder)"; \
-	  grep -E '^(residue_err_mv|wrong_levels|power_mw|min_gap_ns) =' $$folder/post.log || exit 1; done
+	  grep -E '^(residue_err_mv|wrong_levels|power_mw|min_gap_ns) =' $$folder/post.log || exit 1; \
+	done | tee $(BUILD)/mc/report.txt
+	@tclsh scripts/record.tcl mc $(BUILD)/mc/report.txt
 
 # Switch on-resistance over the signal range at ss_cold
 switches: build
@@ -119,6 +131,7 @@ stress: build
 	    tclsh scripts/stress.tcl report $(STRESS)/$$cell/$$corner/spec/stress/$$corner/run.log xsample $$corner 1.89 || exit 1; \
 	  done; \
 	done | tee $(STRESS)/report.txt
+	@tclsh scripts/record.tcl stress $(STRESS)/report.txt
 
 # Stage from reset at the extreme corners, with full scale, over range and trip points
 LIMITS := build/limits
@@ -142,6 +155,7 @@ limits: build
 	  echo "== stage from reset at $$corner"; \
 	  cat $(LIMITS)/$$corner/spec/limits/$$corner/post.log || { tail -n 5 $(LIMITS)/$$corner.log; exit 1; }; \
 	done | tee $(LIMITS)/report.txt
+	@tclsh scripts/record.tcl limits $(LIMITS)/report.txt
 
 # Fine stack headroom in phi2b, on the schematic: the bench reads each device's Vdsat,
 # which the extracted core's renumbered devices do not give
@@ -155,7 +169,15 @@ headroom: build
 
 # Block benches at corners outside the locked set
 crossed: build
-	@tclsh scripts/crossed.tcl
+	@mkdir -p $(BUILD)/crossed
+	@set -o pipefail; tclsh scripts/crossed.tcl | tee $(BUILD)/crossed/report.txt
+	@tclsh scripts/record.tcl crossed $(BUILD)/crossed/report.txt
+
+# Datasheet from a sign-off run and the records of the long runs
+RUN ?= build/signoff/enkstage
+FINE_RUN ?= build/signoff/fine_core
+datasheet:
+	@tclsh scripts/datasheet.tcl $(RUN) $(FINE_RUN)
 
 # Project tests: measurement code, netlist rules, tool messages
 check: build

@@ -209,3 +209,11 @@ A combination that removes the terms instead of balancing them read 3.0 mV at ss
 ## Coarse output common-mode loop with a split cmc diode
 
 To raise the output common-mode loop's gain for wakeup_coarse at ss_hot, MC2N (8/0.5, the diode on cmc) was split into a 4/0.5 diode and a 4/0.5 device on vbn that takes the other half of the balanced current, which doubles the gain at cmc and keeps cmc at the level of vbn at balance. `signoff sim signoff/enkstage.toml stability` then read pm_cmfb_coarse 22.0 deg at ff_cold and at most 41.3 deg at the other corners (49.0 deg at least before), because the pole at cmc, set by the diode against the gate of MT2, sits near the loop's crossover. The change was not kept. More gain in this loop needs the pole at cmc moved or compensated, not only a weaker diode.
+
+## Sequencer: bias switches open after the next phase rises
+
+The unit-delay sequencer bench (`tclsh scripts/seq_bench.tcl`) on the sequencer of commit d6fcb7c printed 37 failures of the check that no opamp is enabled outside its half: en_c was still high when phi2b rose, and en_f when phi1 rose, once in every conversion. The enable of each opamp came one gap after its phase fell, and the next phase rose one gap after the same edge, so the bias switches opened one OR-gate delay after the next phase had started. The order was set by gate delays alone. A first fix made phi2b and phi2be wait for en_c to fall, and phi1 and phi1e for en_f. The stage bench at ss_cold on that sequencer (commit 0626044) converted every level with a residue error of 1.39 mV, as before, but its largest phase gap grew from 0.67 to 1.07 ns, over the 1 ns that the architecture allows there. The phases are now as they were, and each bias enable follows a tap between the two cells of its window's second gap instead of the phase, so it closes before the phase rises and opens one clkdlybuf4s15_1 delay before the next phase rises. The bench then prints no failure of the sequencer's own checks, and the stage bench on that sequencer (commit 0da4612) converted every level at ss_cold with a residue error of 1.36 mV and gaps of 0.58 to 0.67 ns, and at ff_cold with 0.59 mV and gaps of 0.33 to 0.39 ns.
+
+## Sequencer gaps at the kit's slow library corner
+
+`tclsh scripts/seq_flow.tcl` on commit 27fc05b reported phase gaps of 1.69 ns (phi1 to phi2a), 1.70 ns (phi2a to phi2b) and 1.38 ns (phi2b to phi1) from static timing at ss_n40C_1v60 with a 5 % late derate, and 0.43 to 0.51 ns at ff_n40C_1v95. The architecture allows at most 1 ns at ss_cold, where the stage bench of the CI rehearsal of commit 3647427 measured gaps of 0.56 to 0.67 ns at 1.71 V. The library is characterised at 1.60 V, and each phase leaves through a nor2b_1 and the flow's buf_2 port buffer, which there takes 0.72 ns to rise into the 50 fF load that the constraints give each output against 0.39 ns to fall. The flow does not size them up, because the outputs carry no clock budget. On the first fix of the enables (commit 4514e8c), ss_n40C_1v76 gave gaps 0.6 to 0.8 ns shorter than ss_n40C_1v60. No fix has been made. The gaps at 1.71 V need a library or a transistor run at that supply, and the phase gates may need a larger drive.
