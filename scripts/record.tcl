@@ -89,10 +89,15 @@ switch $target {
         set worst {}
         set over {}
         set counts {}
+        set cell ""
         foreach line $lines {
             set fields [regexp -all -inline {\S+} $line]
+            if {[regexp {^== (\S+)$} $line -> cell]} {
+                continue
+            }
             if {[llength $fields] == 7 && [string is double -strict [lindex $fields 2]]} {
                 lassign $fields corner device vgs vgd vds vgb vgb_off
+                set corner [string trim "$cell $corner"]
                 foreach quantity {vgs vgd vds vgb vgb_off} {
                     set magnitude [expr {abs([set $quantity])}]
                     set key "$corner $quantity"
@@ -101,9 +106,9 @@ switch $target {
                     }
                 }
             } elseif {[regexp {^stress: (\S+) (\d+) device voltages over (\S+) V} $line -> corner count limit]} {
-                dict set counts $corner $count
+                dict set counts [string trim "$cell $corner"] $count
             } elseif {[regexp {^stress: (\S+) (\S+) (\S+) (\S+) V, over} $line -> corner device quantity value]} {
-                lappend over [list $corner $device $quantity $value]
+                lappend over [list [string trim "$cell $corner"] $device $quantity $value]
             }
         }
         set rows {}
