@@ -44,14 +44,12 @@ module seq (
     assign coarse_window = period[1] | late1;
     assign fine_window   = late2 | period[3];
 
-    // Two kit delay cells behind each window, with a tap between the cells
-    // of the second gap
+    // Two kit delay cells behind each window
     logic [2:1] sample_delayed, coarse_delayed, fine_delayed;
-    logic coarse_tap, fine_tap;
 
-    gap_chain sample_chain (.window(sample_window), .delayed(sample_delayed), .tap());
-    gap_chain coarse_chain (.window(coarse_window), .delayed(coarse_delayed), .tap(coarse_tap));
-    gap_chain fine_chain   (.window(fine_window),   .delayed(fine_delayed),   .tap(fine_tap));
+    gap_chain sample_chain (.window(sample_window), .delayed(sample_delayed));
+    gap_chain coarse_chain (.window(coarse_window), .delayed(coarse_delayed));
+    gap_chain fine_chain   (.window(fine_window),   .delayed(fine_delayed));
 
     // Phases: the early copy falls one gap before its phase, and a phase
     // rises one gap after the previous phase fell
@@ -62,19 +60,19 @@ module seq (
     assign phi2be = fine_window       & ~coarse_delayed[2];
     assign phi2b  = fine_delayed[1]   & ~coarse_delayed[2];
 
-    // Opamp enables: clamps released one gap after the phase rises and
-    // returned as it falls. The bias switches follow the tap in the window's
-    // second gap, so they close before the phase rises and open before the
-    // next phase rises. Timed from the phase, they would open one gate delay
-    // after the next phase rose.
+    // Opamp enables: the bias switches close with the phase and the clamps
+    // release one gap later; the clamps return as the phase falls and the bias
+    // switches open after the first cell of the next gap. Held for the whole
+    // gap, the bias switches would open one gate delay after the next phase rose.
     logic coarse_phase_delayed, fine_phase_delayed;
+    logic coarse_phase_middle, fine_phase_middle;
 
-    gap_delay coarse_enable_gap (.A(phi2a), .X(coarse_phase_delayed), .middle());
-    gap_delay fine_enable_gap   (.A(phi2b), .X(fine_phase_delayed),   .middle());
+    gap_delay coarse_enable_gap (.A(phi2a), .X(coarse_phase_delayed), .middle(coarse_phase_middle));
+    gap_delay fine_enable_gap   (.A(phi2b), .X(fine_phase_delayed),   .middle(fine_phase_middle));
 
-    assign en_c  = phi2a | coarse_tap;
+    assign en_c  = phi2a | coarse_phase_middle;
     assign run_c = phi2a & coarse_phase_delayed;
-    assign en_f  = phi2b | fine_tap;
+    assign en_f  = phi2b | fine_phase_middle;
     assign run_f = phi2b & fine_phase_delayed;
 
     // Strobe: one gap after phi1 falls, held until the next phi1
@@ -84,12 +82,11 @@ endmodule
 
 module gap_chain (
     input  logic       window,
-    output logic [2:1] delayed,
-    output logic       tap
+    output logic [2:1] delayed
 );
 
     gap_delay stage1 (.A(window),     .X(delayed[1]), .middle());
-    gap_delay stage2 (.A(delayed[1]), .X(delayed[2]), .middle(tap));
+    gap_delay stage2 (.A(delayed[1]), .X(delayed[2]), .middle());
 
 endmodule
 
