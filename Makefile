@@ -173,10 +173,12 @@ crossed: build
 	@set -o pipefail; tclsh scripts/crossed.tcl | tee $(BUILD)/crossed/report.txt
 	@tclsh scripts/record.tcl crossed $(BUILD)/crossed/report.txt
 
-# Datasheet from a sign-off run and the records of the long runs
+# Datasheet and its plots from a sign-off run and the records of the long runs
+# CI never draws, so gnuplot is checked here rather than in the tools target.
 RUN ?= build/signoff/enkstage
 FINE_RUN ?= build/signoff/fine_core
 datasheet:
+	@command -v gnuplot >/dev/null || { echo "missing: gnuplot on PATH"; exit 1; }
 	@tclsh scripts/datasheet.tcl $(RUN) $(FINE_RUN)
 
 # Project tests: measurement code, netlist rules, tool messages

@@ -55,7 +55,7 @@ The smallest phase gap measured by the stage bench was 0.41 ns at tt, 0.32 ns at
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT` (sky130A), xschem, ngspice, Magic, netgen, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Icarus Verilog, Tcl and the `signoff` command. `signoff` is the project's sign-off tool and must be installed. Only a run whose last line is SIGNOFF PASS is signed off. A make target stops with a message naming the kit or tool that is missing.
+You need the SKY130 PDK under `PDK_ROOT` (sky130A), xschem, ngspice, Magic, netgen, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Icarus Verilog, Tcl and the `signoff` command, and gnuplot for `make datasheet`. `signoff` is the project's sign-off tool and must be installed. Only a run whose last line is SIGNOFF PASS is signed off. A make target stops with a message naming the kit or tool that is missing.
 
 Build the netlists, the sequencer and the fine core's layout, and run the whole stage at the typical corner:
 
@@ -79,7 +79,7 @@ Run the project's own tests:
 | `make crossed` | The block benches at skewed, low-supply and crossed-passive corners outside the locked set |
 | `make switches` | On-resistance of every switch type over the levels that the bias cell gives, at ss_cold |
 | `make seq` | The sequencer's unit-delay bench and reset test in Icarus (scripts/seq_bench.tcl), then the stock OpenROAD flow on sky130hd at the slow and fast corners (scripts/seq_flow.tcl), which also reports the phase gaps from STA |
-| `make datasheet` | Writes doc/datasheet.md from a sign-off run (`RUN`, build/signoff/enkstage by default) and the records in doc/records |
+| `make datasheet` | Writes doc/datasheet.md and its plots (doc/datasheet_residue.png, and doc/datasheet_sndr.png when the run holds the sndr bench's samples) from a sign-off run (`RUN`, build/signoff/enkstage by default) and the records in doc/records |
 
 CI (`.ci/run`) installs what it uses, runs `make check`, and then runs `signoff run` on each configuration in signoff/: enkstage.toml for the stage and fine_core.toml for the drawn core. What is not met or not built yet is listed in signoff/pending.
 
@@ -91,7 +91,7 @@ CI (`.ci/run`) installs what it uses, runs `make check`, and then runs `signoff 
 | spice/ | Levels above the leaves: mdac_coarse, mdac_fine, subadc, stage_core, enkstage |
 | rtl/ | The sequencer, seq |
 | benches/ | ngspice testbenches |
-| scripts/ | Netlisting, synthesis, the fine core's layout, and the residue, limits and stress post-processors |
+| scripts/ | Netlisting, synthesis, the fine core's layout, the residue, limits and stress post-processors, and the datasheet with its plots |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | The project's own tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | Design review, design failures, the datasheet (made by `make datasheet`), the records of the long runs in doc/records, and the layout picture (made by scripts/layout_png.py) |
