@@ -62,17 +62,19 @@ module seq (
 
     // Opamp enables: the bias switches close with the phase and the clamps
     // release one gap later; the clamps return as the phase falls and the bias
-    // switches open after the first cell of the next gap. Held for the whole
-    // gap, the bias switches would open one gate delay after the next phase rose.
+    // switches open one short cell later. Held for a whole gap, the bias
+    // switches would open one gate delay after the next phase rose.
     logic coarse_phase_delayed, fine_phase_delayed;
-    logic coarse_phase_middle, fine_phase_middle;
+    logic coarse_phase_short, fine_phase_short;
 
-    gap_delay coarse_enable_gap (.A(phi2a), .X(coarse_phase_delayed), .middle(coarse_phase_middle));
-    gap_delay fine_enable_gap   (.A(phi2b), .X(fine_phase_delayed),   .middle(fine_phase_middle));
+    gap_delay coarse_enable_gap (.A(phi2a), .X(coarse_phase_delayed));
+    gap_delay fine_enable_gap   (.A(phi2b), .X(fine_phase_delayed));
+    release_delay coarse_release (.A(phi2a), .X(coarse_phase_short));
+    release_delay fine_release   (.A(phi2b), .X(fine_phase_short));
 
-    assign en_c  = phi2a | coarse_phase_middle;
+    assign en_c  = phi2a | coarse_phase_short;
     assign run_c = phi2a & coarse_phase_delayed;
-    assign en_f  = phi2b | fine_phase_middle;
+    assign en_f  = phi2b | fine_phase_short;
     assign run_f = phi2b & fine_phase_delayed;
 
     // Strobe: one gap after phi1 falls, held until the next phi1
@@ -85,8 +87,8 @@ module gap_chain (
     output logic [2:1] delayed
 );
 
-    gap_delay stage1 (.A(window),     .X(delayed[1]), .middle());
-    gap_delay stage2 (.A(delayed[1]), .X(delayed[2]), .middle());
+    gap_delay stage1 (.A(window),     .X(delayed[1]));
+    gap_delay stage2 (.A(delayed[1]), .X(delayed[2]));
 
 endmodule
 
@@ -94,14 +96,26 @@ endmodule
 // alone came out at 0.27 ns at ff_cold, under the 0.3 ns floor.
 module gap_delay (
     input  logic A,
-    output logic X,
-    output logic middle
+    output logic X
 );
+
+    logic middle;
 
     // Keep these cells through synthesis and the flow, because they set every gap
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__clkdlybuf4s50_1 coarse_step (.A(A), .X(middle));
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__clkdlybuf4s15_1 fine_step (.A(middle), .X(X));
+
+endmodule
+
+// Bias-switch release after the clamps return
+module release_delay (
+    input  logic A,
+    output logic X
+);
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__clkdlybuf4s15_1 fine_step (.A(A), .X(X));
 
 endmodule

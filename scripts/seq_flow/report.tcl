@@ -74,16 +74,16 @@ set gaps {
         phi2b fall {{fine_chain.stage1}}
         phi1 rise {{fine_chain.stage1 fine_chain.stage2} {sample_chain.stage1}}
     en_c_run_c rise
-        en_c rise {{coarse_chain.stage1 coarse_chain.stage2}}
+        en_c rise {{sample_chain.stage1 sample_chain.stage2}}
         run_c rise {{sample_chain.stage1 sample_chain.stage2 coarse_enable_gap} {coarse_chain.stage1 coarse_enable_gap}}
     en_f_run_f fall
-        en_f rise {{fine_chain.stage1 fine_chain.stage2}}
+        en_f rise {{coarse_chain.stage1 coarse_chain.stage2}}
         run_f rise {{coarse_chain.stage1 coarse_chain.stage2 fine_enable_gap} {fine_chain.stage1 fine_enable_gap}}
     en_c_phi2b fall
-        en_c fall {{coarse_chain.stage1} {coarse_chain.stage1 coarse_chain.stage2}}
+        en_c fall {{coarse_chain.stage1 coarse_release}}
         phi2b rise {{coarse_chain.stage1 coarse_chain.stage2}}
     en_f_phi1 rise
-        en_f fall {{fine_chain.stage1} {fine_chain.stage1 fine_chain.stage2}}
+        en_f fall {{fine_chain.stage1 fine_release}}
         phi1 rise {{fine_chain.stage1 fine_chain.stage2} {sample_chain.stage1}}
 }
 foreach {corner delay} {slow max fast min} {

@@ -217,3 +217,7 @@ The unit-delay sequencer bench (`tclsh scripts/seq_bench.tcl`) on the sequencer 
 ## Sequencer gaps at the kit's slow library corner
 
 `tclsh scripts/seq_flow.tcl` on commit 27fc05b reported phase gaps of 1.69 ns (phi1 to phi2a), 1.70 ns (phi2a to phi2b) and 1.38 ns (phi2b to phi1) from static timing at ss_n40C_1v60 with a 5 % late derate, and 0.43 to 0.51 ns at ff_n40C_1v95. The architecture allows at most 1 ns at ss_cold, where the stage bench of the CI rehearsal of commit 3647427 measured gaps of 0.56 to 0.67 ns at 1.71 V. The library is characterised at 1.60 V, and each phase leaves through a nor2b_1 and the flow's buf_2 port buffer, which there takes 0.72 ns to rise into the 50 fF load that the constraints give each output against 0.39 ns to fall. The flow does not size them up, because the outputs carry no clock budget. On the first fix of the enables (commit 4514e8c), ss_n40C_1v76 gave gaps 0.6 to 0.8 ns shorter than ss_n40C_1v60. No fix has been made. The gaps at 1.71 V need a library or a transistor run at that supply, and the phase gates may need a larger drive.
+
+## Sequencer: early bias enables slowed the wake-up
+
+The first mend of the bias-switch order took each enable from a tap in its window's delay chain, so en rose one short delay cell before its phase and run followed 1.2 to 1.3 ns after en at the slow corners, against 0.9 ns before. With the wakeup bench timed that way (scratch change, not kept), wakeup_coarse read 28.4 mV at ss_hot and 18.6 mV at ss_cold (6.5 mV with en on the phase), and wakeup_fine 27.8 and 33.5 mV. Each en now rises with its phase, and falls after one clkdlybuf4s15_1 behind the phase, a cell of its own (release_delay). The flow's timing (`tclsh scripts/seq_flow.tcl`) gives en_c 0.85 ns (slow) and 0.28 ns (fast) ahead of phi2b, and en_f 0.36 and 0.16 ns ahead of phi1. The same enable taken after the first cell of the next phase's gap opened en_f 24 ps after phi1 rose at the slow library corner. The wakeup bench at ss_hot and ss_cold then reads 24.9 and 6.5 mV (coarse) and 35.4 and 18.3 mV (fine), as before the mend.
