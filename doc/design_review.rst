@@ -45,8 +45,8 @@ The plan was reviewed before design work by reading it against the specification
    * - R7
      - The flow removes the delay cells that make the gaps.
      - Blocks function at ff_cold
-     - The delay cells are instantiated with keep and dont_touch attributes, one per gap.
-     - Stage bench prints min_gap_ns at every corner. The flow's check of the kept cells is later.
+     - The delay cells are instantiated with keep and dont_touch attributes, two per gap and one for each bias-switch release.
+     - Stage bench prints min_gap_ns at every corner. The seq_flow bench checks that all 18 delay cells survive the flow and prints each gap and enable spacing from static timing at the slow and fast library corners.
    * - R8
      - The wake-up rows could be read while the clamps hold.
      - Hides a slow wake-up
