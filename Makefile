@@ -14,7 +14,7 @@ JOBS ?= 3
 TMPDIR ?= /tmp
 export TMPDIR
 
-.PHONY: all build netlist synth layout lvs tools typ corners mc limits stress headroom crossed switches check clean
+.PHONY: all build netlist synth layout lvs tools typ corners mc limits stress headroom crossed switches model check clean
 
 all: build
 
@@ -143,6 +143,20 @@ headroom: build
 # Block benches at corners outside the locked set
 crossed: build
 	@tclsh scripts/crossed.tcl
+
+# Stage model: compiled with its replay and SNDR benches, then run once on the SNDR bench at
+# its design values. Block parameters are measured inside the model and sndr benches at each
+# corner (signoff sim signoff/enkstage.toml model or sndr), never stored.
+MODEL := $(BUILD)/model
+model: $(MODEL)/replay_bench.vvp $(MODEL)/sndr_bench.vvp
+	@vvp -n $(MODEL)/sndr_bench.vvp +samples=256 +frequency_mhz=9.765625 > $(MODEL)/design.log \
+	  || { tail -n 5 $(MODEL)/design.log; exit 1; }
+	@echo "model: $$(grep -c '^sample' $(MODEL)/design.log) conversions at design values in $(MODEL)/design.log"
+
+$(MODEL)/%.vvp: model/%.sv model/stage_model.sv
+	@command -v iverilog >/dev/null || { echo "missing: iverilog on PATH"; exit 1; }
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ model/stage_model.sv $<
 
 # Project tests: measurement code, netlist rules, tool messages
 check: build

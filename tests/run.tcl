@@ -17,7 +17,7 @@ if {[file exists tests/misses.txt]} {
     close $channel
 }
 
-set scripts [list tests/residue_test.tcl tests/limits_test.tcl tests/stress_test.tcl tests/mim_units.tcl tests/netlist_test.tcl tests/tools_test.tcl]
+set scripts [list tests/residue_test.tcl tests/model_test.tcl tests/limits_test.tcl tests/stress_test.tcl tests/mim_units.tcl tests/netlist_test.tcl tests/tools_test.tcl]
 set passed 0
 set failed 0
 set misses {}
