@@ -38,24 +38,34 @@ module replay_bench;
             end
             if (at > $realtime)
                 #(at - $realtime);
-            case (name)
-                "vin": vin = value;
-                "phi1": phi1 = value > 0.5;
-                "phi1e": phi1e = value > 0.5;
-                "phi2a": phi2a = value > 0.5;
-                "phi2ae": phi2ae = value > 0.5;
-                "phi2b": phi2b = value > 0.5;
-                "phi2be": phi2be = value > 0.5;
-                "en_c": en_c = value > 0.5;
-                "run_c": run_c = value > 0.5;
-                "en_f": en_f = value > 0.5;
-                "run_f": run_f = value > 0.5;
-                "strobe": strobe = value > 0.5;
-                default: begin
-                    $display("replay_bench: unknown signal %s", name);
-                    $fatal(1);
-                end
-            endcase
+            if (name == "vin")
+                vin = value;
+            else if (name == "phi1")
+                phi1 = value > 0.5;
+            else if (name == "phi1e")
+                phi1e = value > 0.5;
+            else if (name == "phi2a")
+                phi2a = value > 0.5;
+            else if (name == "phi2ae")
+                phi2ae = value > 0.5;
+            else if (name == "phi2b")
+                phi2b = value > 0.5;
+            else if (name == "phi2be")
+                phi2be = value > 0.5;
+            else if (name == "en_c")
+                en_c = value > 0.5;
+            else if (name == "run_c")
+                run_c = value > 0.5;
+            else if (name == "en_f")
+                en_f = value > 0.5;
+            else if (name == "run_f")
+                run_f = value > 0.5;
+            else if (name == "strobe")
+                strobe = value > 0.5;
+            else begin
+                $display("replay_bench: unknown signal %s", name);
+                $fatal(1);
+            end
         end
         $fclose(file);
         #5 $finish;

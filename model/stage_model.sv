@@ -30,11 +30,13 @@ module stage_model (
     real sample_delay_ns = 0.0;
     real sample_delay_level = 0.0;
     real sample_delay_level2 = 0.0;
-    real sample_delay_slope = 0.0;
     real coarse_loop_gain = 1e9;
-    real coarse_tau_ns = 1.0;
+    real coarse_compression = 0.0;
     real coarse_slew = 1e9;
+    real coarse_span = 1.0;
     real coarse_wake_ns = 0.0;
+    real coarse_decay = 1.0;
+    real coarse_ring = 0.0;
     real cs_delay_ns = 0.0;
     real next_delay_ns = 0.0;
     real next_offset = 0.0;
@@ -53,6 +55,7 @@ module stage_model (
     real last_vin;
     real last_time;
     real slope;
+    real step_ns;
     real coarse_start;
     real coarse_final;
     real fine_start;
@@ -73,34 +76,58 @@ module stage_model (
         while (!$feof(file)) begin
             count = $fscanf(file, "%s %f\n", name, value);
             if (count == 2) begin
-                case (name)
-                    "vref": vref = value;
-                    "threshold_hi": threshold_hi = value;
-                    "threshold_lo": threshold_lo = value;
-                    "sample_delay_ns": sample_delay_ns = value;
-                    "sample_delay_level": sample_delay_level = value;
-                    "sample_delay_level2": sample_delay_level2 = value;
-                    "sample_delay_slope": sample_delay_slope = value;
-                    "coarse_loop_gain": coarse_loop_gain = value;
-                    "coarse_tau_ns": coarse_tau_ns = value;
-                    "coarse_slew": coarse_slew = value;
-                    "coarse_wake_ns": coarse_wake_ns = value;
-                    "cs_delay_ns": cs_delay_ns = value;
-                    "next_delay_ns": next_delay_ns = value;
-                    "next_offset": next_offset = value;
-                    "fine_loop_gain": fine_loop_gain = value;
-                    "fine_tau_ns": fine_tau_ns = value;
-                    "fine_wake_ns": fine_wake_ns = value;
-                    "fine_kick": fine_kick = value;
-                    "ratio_c1": ratio_c1 = value;
-                    "ratio_cs": ratio_cs = value;
-                    "fine_offset": fine_offset = value;
-                    "noise_rms": noise_rms = value;
-                    default: begin
-                        $display("stage_model: unknown parameter %s in %s", name, path);
-                        $fatal(1);
-                    end
-                endcase
+                if (name == "vref")
+                    vref = value;
+                else if (name == "threshold_hi")
+                    threshold_hi = value;
+                else if (name == "threshold_lo")
+                    threshold_lo = value;
+                else if (name == "sample_delay_ns")
+                    sample_delay_ns = value;
+                else if (name == "sample_delay_level")
+                    sample_delay_level = value;
+                else if (name == "sample_delay_level2")
+                    sample_delay_level2 = value;
+                else if (name == "coarse_loop_gain")
+                    coarse_loop_gain = value;
+                else if (name == "coarse_compression")
+                    coarse_compression = value;
+                else if (name == "coarse_slew")
+                    coarse_slew = value;
+                else if (name == "coarse_span")
+                    coarse_span = value;
+                else if (name == "coarse_decay")
+                    coarse_decay = value;
+                else if (name == "coarse_ring")
+                    coarse_ring = value;
+                else if (name == "coarse_wake_ns")
+                    coarse_wake_ns = value;
+                else if (name == "cs_delay_ns")
+                    cs_delay_ns = value;
+                else if (name == "next_delay_ns")
+                    next_delay_ns = value;
+                else if (name == "next_offset")
+                    next_offset = value;
+                else if (name == "fine_loop_gain")
+                    fine_loop_gain = value;
+                else if (name == "fine_tau_ns")
+                    fine_tau_ns = value;
+                else if (name == "fine_wake_ns")
+                    fine_wake_ns = value;
+                else if (name == "fine_kick")
+                    fine_kick = value;
+                else if (name == "ratio_c1")
+                    ratio_c1 = value;
+                else if (name == "ratio_cs")
+                    ratio_cs = value;
+                else if (name == "fine_offset")
+                    fine_offset = value;
+                else if (name == "noise_rms")
+                    noise_rms = value;
+                else begin
+                    $display("stage_model: unknown parameter %s in %s", name, path);
+                    $fatal(1);
+                end
             end else if (count > 0) begin
                 $display("stage_model: unreadable line in %s", path);
                 $fatal(1);
@@ -116,26 +143,36 @@ module stage_model (
         gauss = $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
-    // Coarse output at a time: slewing, then a single-pole approach to the static value
+    // Coarse output at a time: slewing until the error is coarse_span, then a second-order
+    // approach that leaves slewing with the slew rate as its slope
     function automatic real coarse_at(input real time_ns);
         real elapsed;
-        real linear_span;
-        real slew_time;
+        real slewing;
         real direction;
+        real initial_error;
+        real rate;
+        real error;
         elapsed = time_ns - coarse_start;
         direction = coarse_final < 0.0 ? -1.0 : 1.0;
-        linear_span = coarse_slew * coarse_tau_ns;
-        if (elapsed <= 0.0) begin
-            coarse_at = 0.0;
-        end else if (direction * coarse_final <= linear_span) begin
-            coarse_at = coarse_final * (1.0 - $exp(-elapsed / coarse_tau_ns));
-        end else begin
-            slew_time = (direction * coarse_final - linear_span) / coarse_slew;
-            if (elapsed < slew_time)
-                coarse_at = direction * coarse_slew * elapsed;
-            else
-                coarse_at = coarse_final - direction * linear_span * $exp(-(elapsed - slew_time) / coarse_tau_ns);
+        slewing = 0.0;
+        initial_error = coarse_final;
+        rate = 0.0;
+        if (elapsed <= 0.0)
+            return 0.0;
+        if (direction * coarse_final > coarse_span) begin
+            slewing = (direction * coarse_final - coarse_span) / coarse_slew;
+            if (elapsed < slewing)
+                return direction * coarse_slew * elapsed;
+            initial_error = direction * coarse_span;
+            rate = direction * coarse_slew;
         end
+        elapsed = elapsed - slewing;
+        if (coarse_ring > 1e-6)
+            error = $exp(-coarse_decay * elapsed) * (initial_error * $cos(coarse_ring * elapsed)
+                + (coarse_decay * initial_error - rate) / coarse_ring * $sin(coarse_ring * elapsed));
+        else
+            error = $exp(-coarse_decay * elapsed) * (initial_error + (coarse_decay * initial_error - rate) * elapsed);
+        return coarse_final - error;
     endfunction
 
     initial begin
@@ -148,6 +185,7 @@ module stage_model (
         last_vin = 0.0;
         last_time = 0.0;
         slope = 0.0;
+        step_ns = 0.0;
         coarse_start = -1e9;
         coarse_final = 0.0;
         fine_start = -1e9;
@@ -159,20 +197,26 @@ module stage_model (
             noise_rms = 0.0;
     end
 
-    // Track the input slope for the sampling delay
+    // Track the input slope for the sampling delay. An input that has not moved for longer
+    // than its last step took is taken as held, with no slope.
     always @(vin) begin
-        if ($realtime > last_time)
+        if ($realtime > last_time) begin
             slope = (vin - last_vin) / ($realtime - last_time);
+            step_ns = $realtime - last_time;
+        end
         last_vin = vin;
         last_time = $realtime;
     end
 
+    function automatic real present_slope();
+        present_slope = ($realtime - last_time) <= step_ns ? slope : 0.0;
+    endfunction
+
     // Sample on the early phase, shifted by the sampling network's delay, with the noise
     always @(negedge phi1e) begin
         real delay;
-        delay = sample_delay_ns + sample_delay_level * vin + sample_delay_level2 * vin * vin
-            + sample_delay_slope * slope;
-        held = vin + slope * delay;
+        delay = sample_delay_ns + sample_delay_level * vin + sample_delay_level2 * vin * vin;
+        held = vin + present_slope() * delay;
         if (noise_rms > 0.0)
             held = held + noise_rms * gauss();
         coarse_start = -1e9;
@@ -189,8 +233,10 @@ module stage_model (
 
     // CS and the next stage take vc on the same edge, each with its own delay
     always @(negedge phi2ae) begin
+        real ideal;
         code = (d_hi ? 1.0 : 0.0) + (d_lo ? 1.0 : 0.0) - 1.0;
-        coarse_final = (2.0 * held - code * vref) * coarse_loop_gain / (1.0 + coarse_loop_gain);
+        ideal = 2.0 * held - code * vref;
+        coarse_final = ideal * (coarse_loop_gain / (1.0 + coarse_loop_gain) - coarse_compression * ideal * ideal);
         vc_cs = coarse_at($realtime + cs_delay_ns);
         vc_next = coarse_at($realtime + next_delay_ns) + next_offset;
     end

@@ -49,10 +49,22 @@ proc model::expand {path} {
 
 # Write a runnable deck from a bench deck: its title, the corner's header and the
 # cells, then its body. Overrides replace .param lines by name; a control block, when
-# given, replaces the deck's own; extra lines go before quit.
-proc model::write_deck {name source {overrides {}} {control ""} {extra {}}} {
+# given, replaces the deck's own; extra lines go before quit; edits map exact text.
+proc model::write_deck {name source {overrides {}} {control ""} {extra {}} {edits {}}} {
     variable dir
     set lines [expand $source]
+    foreach {old new} $edits {
+        set found 0
+        set lines [lmap line $lines {
+            if {[string first $old $line] >= 0} {
+                incr found
+            }
+            string map [list $old $new] $line
+        }]
+        if {!$found} {
+            error "deck $source has no text '$old'"
+        }
+    }
     set title [lindex $lines 0]
     set body {}
     set inside 0
@@ -196,73 +208,52 @@ proc model::differential_sine {amplitude frequency phase start time} {
     return [expr {$amplitude * sin(2.0 * $pi * $frequency * ($time - $start) + $phase)}]
 }
 
-# Sampling delay against level and slope. Each conversion's fine plates hold the input
-# from the instant the summing node opens; the summing node then follows the plates by
-# the share k of their capacitance until the input switches open, so
-# held = plates - summing / k, with k read from that gap. The delay is the time from
-# the phi1e edge to the instant at which the source sine equals the held value.
-proc model::sampling_delay {data sine} {
+# Sampling delay against level. The fine plates hold the charge of the instant at which
+# the summing-node reset switch opens, taken as its gate drive (reset_b) crossing half the
+# supply, so the held value is plates minus summing node there. The held value is fitted as
+# the sine at the phi1e edge, moved by slope times delay(level) = d0 + d1 v + d2 v^2, plus a
+# gain and an offset of the reading, which the delay must not absorb. The first conversions
+# are skipped while the bias and the boot switches settle.
+proc model::sampling_delay {data sine warmup} {
     dict with sine {}
     set times [dict get $data time]
-    set level [expr {0.5 * 1.8}]
-    set phi1e [residue::crossings $times [dict get $data phi1e] [expr {0.5 * [lindex [lsort -real [dict get $data phi1e]] end]}] fall]
-    set phi1 [residue::crossings $times [dict get $data phi1] [expr {0.5 * [lindex [lsort -real [dict get $data phi1]] end]}] fall]
-    if {[llength $phi1e] < 3 || [llength $phi1] < [llength $phi1e]} {
-        error "sampling record has [llength $phi1e] phi1e and [llength $phi1] phi1 edges"
+    set top [lindex [lsort -real [dict get $data phi1e]] end]
+    set phi1e [residue::crossings $times [dict get $data phi1e] [expr {0.5 * $top}] fall]
+    set opens [residue::crossings $times [dict get $data reset] [expr {0.5 * $top}] rise]
+    if {[llength $phi1e] < $warmup + 6} {
+        error "sampling record has [llength $phi1e] phi1e edges, [expr {$warmup + 6}] needed"
     }
-    set points {}
-    set shares {}
-    foreach edge [lrange $phi1e 1 end] {
+    set rows {}
+    set differences {}
+    foreach edge [lrange $phi1e $warmup end] {
         set open {}
-        foreach candidate $phi1 {
+        foreach candidate $opens {
             if {$candidate > $edge} {
                 set open $candidate
                 break
             }
         }
-        if {$open eq "" || $open - $edge > 2e-9} {
-            error "no phi1 edge within 2 ns of phi1e at $edge"
+        if {$open eq "" || $open - $edge > 1e-9} {
+            error "the summing node does not open within 1 ns of phi1e at $edge"
         }
-        set early [expr {$edge + 0.3e-9}]
-        set late $open
-        set read [expr {$open + 2e-9}]
-        set plates_moved [expr {[residue::at $times [dict get $data bottom] $late] - [residue::at $times [dict get $data bottom] $early]}]
-        set summing_moved [expr {[residue::at $times [dict get $data summing] $late] - [residue::at $times [dict get $data summing] $early]}]
-        if {abs($plates_moved) > 2e-3} {
-            lappend shares [expr {$summing_moved / $plates_moved}]
+        set held [expr {[residue::at $times [dict get $data bottom] $open] - [residue::at $times [dict get $data summing] $open]}]
+        set level [differential_sine $amplitude $frequency $phase $start $edge]
+        set slope [expr {([differential_sine $amplitude $frequency $phase $start [expr {$edge + 1e-12}]] - $level) / 1e-3}]
+        lappend rows [list $level 1.0 $slope [expr {$slope * $level}] [expr {$slope * $level * $level}]]
+        lappend differences [expr {$held - $level}]
+    }
+    lassign [fit $rows $differences] gain offset d0 d1 d2
+    set residual 0.0
+    foreach row $rows difference $differences {
+        set fitted 0.0
+        foreach term $row coefficient [list $gain $offset $d0 $d1 $d2] {
+            set fitted [expr {$fitted + $term * $coefficient}]
         }
-        lappend points [list $edge [residue::at $times [dict get $data bottom] $read] [residue::at $times [dict get $data summing] $read]]
+        set residual [expr {$residual + ($difference - $fitted) ** 2}]
     }
-    if {[llength $shares] == 0} {
-        error "no conversion moved the plates in the gap, so the summing node's share is unknown"
-    }
-    set shares [lsort -real $shares]
-    set share [lindex $shares [expr {[llength $shares] / 2}]]
-    if {$share <= 0.5 || $share > 1.0} {
-        error "summing node share $share out of range"
-    }
-    set rows {}
-    set delays {}
-    foreach point $points {
-        lassign $point edge plates summing
-        set held [expr {$plates - $summing / $share}]
-        set instant $edge
-        for {set step 0} {$step < 4} {incr step} {
-            set value [differential_sine $amplitude $frequency $phase $start $instant]
-            set slope [expr {($value - [differential_sine $amplitude $frequency $phase $start [expr {$instant - 1e-12}]]) / 1e-12}]
-            if {abs($slope) < 1e6} {
-                error "sine slope too small at a sampling instant"
-            }
-            set instant [expr {$instant + ($held - $value) / $slope}]
-        }
-        set delay_ns [expr {($instant - $edge) * 1e9}]
-        set slope_per_ns [expr {$slope * 1e-9}]
-        lappend rows [list 1.0 $held [expr {$held * $held}] $slope_per_ns]
-        lappend delays $delay_ns
-    }
-    lassign [fit $rows $delays] d0 d1 d2 d3
     return [dict create sample_delay_ns $d0 sample_delay_level $d1 sample_delay_level2 $d2 \
-        sample_delay_slope $d3 share $share points [llength $rows] delays $delays]
+        reading_gain $gain reading_offset $offset points [llength $rows] \
+        residual_mv [expr {sqrt($residual / [llength $rows]) * 1e3}]]
 }
 
 # Delay and offset of a held value against a ramp that rises in one window and falls in the next
@@ -294,13 +285,13 @@ proc model::ramp_hold {data column} {
 proc model::skew {data} {
     lassign [ramp_hold $data cs_held] cs_delay cs_offset
     lassign [ramp_hold $data next_held] next_delay next_offset
-    return [dict create cs_delay_ns $cs_delay next_delay_ns $next_delay \
-        next_offset [expr {$next_offset - $cs_offset}] cs_offset $cs_offset]
+    return [dict create cs_delay_ns $cs_delay next_delay_ns $next_delay next_offset $next_offset cs_offset $cs_offset]
 }
 
-# Coarse slew and wake-up from a full-scale step: the steepest rise, and where its
-# line crosses zero after the clamp release
-proc model::coarse_step {data} {
+# Coarse slew and wake-up from a full-scale step: the mean rise between 20 and 60 % of the
+# target, and where that line crosses zero after the clamp release. Slewing ends where the
+# rise falls below 80 % of the slew rate.
+proc model::coarse_step {data target} {
     set times [dict get $data time]
     set values [dict get $data vc]
     set top [lindex [lsort -real [dict get $data run_c]] end]
@@ -314,20 +305,111 @@ proc model::coarse_step {data} {
     if {$release eq ""} {
         error "no clamp release in the coarse step"
     }
-    set steepest 0.0
-    set at_steepest 0.0
-    for {set t [expr {$release}]} {$t < $release + 10e-9} {set t [expr {$t + 0.05e-9}]} {
-        set slope [expr {([residue::at $times $values [expr {$t + 0.05e-9}]] - [residue::at $times $values $t]) / 0.05e-9}]
-        if {$slope > $steepest} {
-            set steepest $slope
-            set at_steepest [expr {$t + 0.025e-9}]
+    set low {}
+    set high {}
+    foreach t [residue::crossings $times $values [expr {0.2 * $target}] rise] {
+        if {$t > $release} {
+            set low $t
+            break
         }
     }
-    if {$steepest <= 0} {
-        error "the coarse output never rose"
+    foreach t [residue::crossings $times $values [expr {0.6 * $target}] rise] {
+        if {$t > $release} {
+            set high $t
+            break
+        }
     }
-    set start [expr {$at_steepest - [residue::at $times $values $at_steepest] / $steepest}]
-    return [dict create coarse_slew [expr {$steepest * 1e-9}] coarse_wake_ns [expr {max(0.0, ($start - $release) * 1e9)}]]
+    if {$low eq "" || $high eq "" || $high <= $low} {
+        error "the coarse output does not rise through 20 and 60 % of its target"
+    }
+    set slew [expr {0.4 * $target / ($high - $low)}]
+    set start [expr {$low - 0.2 * $target / $slew}]
+    set linear $high
+    for {set t $high} {$t < $release + 15e-9} {set t [expr {$t + 0.05e-9}]} {
+        set slope [expr {([residue::at $times $values [expr {$t + 0.05e-9}]] - [residue::at $times $values $t]) / 0.05e-9}]
+        if {$slope < 0.8 * $slew} {
+            set linear $t
+            break
+        }
+    }
+    return [dict create coarse_slew [expr {$slew * 1e-9}] coarse_wake_ns [expr {max(0.0, ($start - $release) * 1e9)}] \
+        release $release coarse_span [expr {$target - [residue::at $times $values $linear]}]]
+}
+
+# Coarse output of the model: slewing until the error is span, then a second-order approach
+# with decay sigma and ring frequency omega (per ns). Time from the clamp release.
+proc model::coarse_trajectory {elapsed_ns target slew span wake sigma omega} {
+    set t [expr {$elapsed_ns - $wake}]
+    if {$t <= 0} {
+        return 0.0
+    }
+    set direction [expr {$target < 0 ? -1.0 : 1.0}]
+    set slewing 0.0
+    set initial $target
+    set rate 0.0
+    if {$direction * $target > $span} {
+        set slewing [expr {($direction * $target - $span) / $slew}]
+        if {$t < $slewing} {
+            return [expr {$direction * $slew * $t}]
+        }
+        set initial [expr {$direction * $span}]
+        set rate [expr {$direction * $slew}]
+    }
+
+    # The error leaves slewing with the slew rate as its slope
+    set t [expr {$t - $slewing}]
+    if {$omega > 1e-6} {
+        set error [expr {exp(-$sigma * $t) * ($initial * cos($omega * $t) + ($sigma * $initial - $rate) / $omega * sin($omega * $t))}]
+    } else {
+        set error [expr {exp(-$sigma * $t) * ($initial + ($sigma * $initial - $rate) * $t)}]
+    }
+    return [expr {$target - $error}]
+}
+
+# Decay, ring frequency and final value of the coarse approach, fitted to the full-scale
+# step from the clamp release to the end of its phase: a coarse grid, then a finer one. The
+# last 3 ns weigh four times as much, because CS and the next stage take vc there.
+proc model::coarse_approach {data target slew span wake end} {
+    set times [dict get $data time]
+    set values [dict get $data vc]
+    set release [dict get $data release]
+    set points {}
+    set total 0.0
+    for {set t [expr {$release + $wake * 1e-9}]} {$t < $end} {set t [expr {$t + 0.2e-9}]} {
+        set weight [expr {$t > $end - 3e-9 ? 4.0 : 1.0}]
+        lappend points [expr {($t - $release) * 1e9}] [residue::at $times $values $t] $weight
+        set total [expr {$total + $weight}]
+    }
+    if {[llength $points] < 20} {
+        error "the coarse step is too short to fit"
+    }
+    set best [list 0.6 0.6 $target]
+    set best_error Inf
+    foreach {step count} {0.06 20 0.01 6} {
+        lassign $best sigma_centre omega_centre final_centre
+        for {set i -$count} {$i <= $count} {incr i} {
+            set sigma [expr {$sigma_centre + $step * $i}]
+            if {$sigma <= 0} continue
+            for {set j -$count} {$j <= $count} {incr j} {
+                set omega [expr {$omega_centre + $step * $j}]
+                if {$omega < 0} continue
+                for {set k -5} {$k <= 5} {incr k} {
+                    set final [expr {$final_centre * (1.0 + $step / 6.0 * $k)}]
+                    set sum 0.0
+                    foreach {elapsed value weight} $points {
+                        set sum [expr {$sum + $weight * ([coarse_trajectory $elapsed $final $slew $span $wake $sigma $omega] - $value) ** 2}]
+                    }
+                    if {$sum < $best_error} {
+                        set best_error $sum
+                        set best [list $sigma $omega $final]
+                    }
+                }
+            }
+        }
+    }
+    lassign $best sigma omega final
+    return [dict create coarse_decay $sigma coarse_ring $omega final $final \
+        residual_mv [expr {sqrt($best_error / $total) * 1e3}]]
 }
 
 # Fine step after the clamp release: the kick that the output starts from, and the wake-up,
@@ -366,18 +448,18 @@ proc model::fine_step {data tau_ns} {
     return [dict create fine_kick $kick fine_wake_ns $wake vf_read $final read_ns [expr {($read - $release) * 1e9}]]
 }
 
-# Block runs at this corner, into a parameter dictionary
+# Block runs at this corner, into a parameter dictionary; with_noise is the lowest
+# frequency of the noise term in Hz, or empty for a noiseless model
 proc model::block_runs {with_noise} {
     variable root
     variable dir
     variable vref
     set parameters [dict create vref $vref]
 
-    # Loop gains and time constants
+    # Loop gains, and the fine loop's time constant
     write_deck stability [file join $root benches stability.sp]
-    set loops [figures [simulate stability] {loop_gain_coarse_db tau_coarse_ns loop_dc_fine_db tau_fine_ns}]
+    set loops [figures [simulate stability] {loop_gain_coarse_db loop_dc_fine_db tau_fine_ns}]
     dict set parameters coarse_loop_gain [expr {pow(10.0, [dict get $loops loop_gain_coarse_db] / 20.0)}]
-    dict set parameters coarse_tau_ns [dict get $loops tau_coarse_ns]
     dict set parameters fine_loop_gain [expr {pow(10.0, [dict get $loops loop_dc_fine_db] / 20.0)}]
     dict set parameters fine_tau_ns [dict get $loops tau_fine_ns]
 
@@ -397,7 +479,7 @@ proc model::block_runs {with_noise} {
     dict set parameters threshold_lo [expr {[dict get $thresholds threshold_lo_mv] / 1e3}]
 
     # Coarse step and fine offset in each opamp's MDAC
-    set control {.save v(xfine.run_f)
+    set control {.save v(xfine.run_f) v(xcoarse.phi2ae)
 .control
 set num_threads=1
 run
@@ -406,15 +488,39 @@ let run_c = v(xcoarse.run_c)
 let vf = v(xfine.vfp) - v(xfine.vfn)
 let run_f = v(xfine.run_f)
 let phi2be = v(xfine.phi2be)
+let phi2ae = v(xcoarse.phi2ae)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat vc run_c vf run_f phi2be
+wrdata wakeup.dat vc run_c vf run_f phi2be phi2ae
 quit
 .endc}
     write_deck wakeup [file join $root benches wakeup.sp] {} $control
     simulate wakeup
-    set steps [table [file join $dir wakeup.dat] {vc run_c vf run_f phi2be}]
-    set parameters [dict merge $parameters [coarse_step $steps]]
+    set steps [table [file join $dir wakeup.dat] {vc run_c vf run_f phi2be phi2ae}]
+
+    # The coarse MDAC of the wakeup bench steps to vc = 0.8 V and is read until phi2ae falls
+    set static [expr {[dict get $parameters coarse_loop_gain] / (1.0 + [dict get $parameters coarse_loop_gain])}]
+    set coarse [coarse_step $steps [expr {$vref * $static}]]
+    dict set steps release [dict get $coarse release]
+    set end ""
+    foreach edge [residue::crossings [dict get $steps time] [dict get $steps phi2ae] [expr {0.5 * $::env(SIGNOFF_VDD)}] fall] {
+        if {$edge > [dict get $coarse release]} {
+            set end $edge
+            break
+        }
+    }
+    if {$end eq ""} {
+        error "no phi2ae edge after the coarse clamp release"
+    }
+    set approach [coarse_approach $steps [expr {$vref * $static}] [dict get $coarse coarse_slew] \
+        [dict get $coarse coarse_span] [dict get $coarse coarse_wake_ns] $end]
+    foreach name {coarse_slew coarse_span coarse_wake_ns} {
+        dict set parameters $name [dict get $coarse $name]
+    }
+    dict set parameters coarse_decay [dict get $approach coarse_decay]
+    dict set parameters coarse_ring [dict get $approach coarse_ring]
+    dict set parameters coarse_compression [expr {($static - [dict get $approach final] / $vref) / ($vref * $vref)}]
+    puts [format "model: coarse step fit residual %.2f mV rms" [dict get $approach residual_mv]]
     set fine [fine_step $steps [dict get $parameters fine_tau_ns]]
     dict set parameters fine_wake_ns [dict get $fine fine_wake_ns]
     dict set parameters fine_kick [dict get $fine fine_kick]
@@ -429,25 +535,34 @@ quit
     dict set parameters fine_offset [expr {$settled - $static}]
 
     # Sampling delay and vc skew
-    set sine [dict create amplitude 0.78 frequency 8.75e6 phase 0.3 start 5e-9]
+    set sine [dict create amplitude 0.78 frequency 12.5e6 phase 0.3 start 5e-9]
     write_deck sampling [file join $root benches model_sampling.sp] \
         [dict create amplitude [dict get $sine amplitude] fin [dict get $sine frequency] phase [dict get $sine phase]]
     simulate sampling
-    set record [table [file join $dir sampling.dat] {source bottom summing phi1e phi1 phi2ae ramp cs_held next_held}]
-    set delay [sampling_delay $record $sine]
-    foreach name {sample_delay_ns sample_delay_level sample_delay_level2 sample_delay_slope} {
+    set record [table [file join $dir sampling.dat] {source bottom summing phi1e reset phi2ae ramp cs_held next_held}]
+    set delay [sampling_delay $record $sine 5]
+    foreach name {sample_delay_ns sample_delay_level sample_delay_level2} {
         dict set parameters $name [dict get $delay $name]
     }
+    puts [format "model: sampling fit over %d conversions, reading gain %.5f, offset %.3f mV, residual %.3f mV rms" \
+        [dict get $delay points] [dict get $delay reading_gain] [expr {[dict get $delay reading_offset] * 1e3}] \
+        [dict get $delay residual_mv]]
     set skew [skew $record]
     foreach name {cs_delay_ns next_delay_ns next_offset} {
         dict set parameters $name [dict get $skew $name]
     }
 
-    # Noise estimate, input-referred
+    # Noise estimate, input-referred, from the lowest frequency that a record of the SNDR
+    # bench resolves. Slower noise is a drift within one record, which the sine fit's offset
+    # takes, and at the hot corners the noise bench's replica reset path sets it.
     dict set parameters noise_rms 0.0
-    if {$with_noise} {
-        write_deck noise [file join $root benches noise.sp]
-        set noise [figures [simulate noise] {noise_mv}]
+    if {$with_noise ne ""} {
+        set lowest [format %.6gk [expr {$with_noise / 1e3}]]
+        write_deck noise [file join $root benches noise.sp] {} "" {} [list "dec 20 1k 10g" "dec 20 $lowest 10g"]
+        set noise [figures [simulate noise] {noise_mv noise_gain_from_input}]
+        if {abs([dict get $noise noise_gain_from_input] - 2.0) > 0.05} {
+            error "noise bench gain from the input is [dict get $noise noise_gain_from_input], not 2"
+        }
         dict set parameters noise_rms [expr {[dict get $noise noise_mv] / 1e3}]
     }
     return $parameters
@@ -598,7 +713,7 @@ proc model::run_agreement {} {
     variable root
     variable dir
     variable vref
-    set parameters [block_runs 0]
+    set parameters [block_runs ""]
     write_parameters [file join $dir stage_model.params] $parameters
 
     # The stage exactly as its own bench runs it, with the enables also written out
@@ -631,14 +746,14 @@ proc model::run_agreement {} {
 # SNDR bench: block runs, then the model with its noise on a near-Nyquist coherent sine
 proc model::run_sndr {} {
     variable dir
-    set parameters [block_runs 1]
+    set samples 2048
+    set cycles 1003
+    set parameters [block_runs [expr {20e6 / $samples}]]
     write_parameters [file join $dir stage_model.params] $parameters
     set seed 1
     if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
         set seed [expr {$::env(SIGNOFF_SEED) + 1}]
     }
-    set samples 2048
-    set cycles 1003
     set frequency [expr {$cycles * 20.0 / $samples}]
     set output [icarus sndr_bench [list +stage_params=[file join $dir stage_model.params] +stage_seed=$seed \
         +samples=$samples +frequency_mhz=$frequency +amplitude=0.76]]
@@ -676,7 +791,7 @@ if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
         agreement { set status [catch {model::run_agreement} message] }
         sndr      { set status [catch {model::run_sndr} message] }
         parameters {
-            set status [catch {model::write_parameters [file join $model::dir stage_model.params] [model::block_runs 1]} message]
+            set status [catch {model::write_parameters [file join $model::dir stage_model.params] [model::block_runs [expr {20e6 / 2048}]]} message]
         }
         default   { model::fail "usage: model.tcl agreement|sndr|parameters" }
     }

@@ -46,60 +46,45 @@ proc trapezoid {time rise fall} {
     return [expr {1.8 * min($up, $down)}]
 }
 
-proc sampling_record {delay_ns delay_per_volt share {swap 0}} {
-    set sine [dict create amplitude 0.78 frequency 8.75e6 phase 0.3 start 5e-9]
+proc sampling_record {delay_ns delay_per_volt {swap 0}} {
+    set sine [dict create amplitude 0.78 frequency 12.5e6 phase 0.3 start 5e-9]
     set times {}
     set phi1e {}
-    set phi1 {}
+    set reset {}
     set bottom {}
     set summing {}
-    for {set t 0.0} {$t < 460e-9} {set t [expr {$t + 20e-12}]} {
-        set start [expr {5e-9 + floor(($t - 5e-9) / 50e-9) * 50e-9}]
+    for {set t 0.0} {$t < 330e-9} {set t [expr {$t + 20e-12}]} {
+        set start [expr {5e-9 + floor(($t - 5e-9) / 25e-9) * 25e-9}]
         set phase [expr {$t - $start}]
-        if {$phase < 1e-9} {
-            set start [expr {$start - 50e-9}]
-        }
         set edge [expr {$start + 12.5e-9}]
-        set open [expr {$start + 13e-9}]
-        set delay [expr {($delay_ns + $delay_per_volt * [model::differential_sine 0.78 8.75e6 0.3 5e-9 $edge]) * 1e-9}]
-        set held [model::differential_sine 0.78 8.75e6 0.3 5e-9 [expr {$edge + $delay}]]
-        set source [model::differential_sine 0.78 8.75e6 0.3 5e-9 $t]
 
-        # track, then the summing node follows the plates, then both hold
-        if {$phase >= 1e-9 && $t < $edge + $delay} {
-            set plates $source
-            set sum 0.0
-        } elseif {$phase >= 1e-9 && $t < $open} {
-            set plates $source
-            set sum [expr {$share * ($plates - $held)}]
-        } else {
-            set plates [model::differential_sine 0.78 8.75e6 0.3 5e-9 $open]
-            set sum [expr {$share * ($plates - $held)}]
-        }
+        # the plates lead or lag the source; the summing node sits 5 mV off
+        set level [model::differential_sine 0.78 12.5e6 0.3 5e-9 $edge]
+        set shift [expr {($delay_ns + $delay_per_volt * $level) * 1e-9 - 0.1e-9}]
         set e [trapezoid $phase 1e-9 12.5e-9]
-        set p [trapezoid $phase 1e-9 13e-9]
         if {$swap} {
             set e [expr {1.8 - $e}]
         }
         lappend times $t
         lappend phi1e $e
-        lappend phi1 $p
-        lappend bottom $plates
-        lappend summing $sum
+        lappend reset [expr {1.8 - [trapezoid $phase 1.1e-9 12.6e-9]}]
+        lappend bottom [expr {[model::differential_sine 0.78 12.5e6 0.3 5e-9 [expr {$t + $shift}]] + 0.005}]
+        lappend summing 0.005
     }
-    return [list [dict create time $times phi1e $phi1e phi1 $phi1 bottom $bottom summing $summing] $sine]
+    return [list [dict create time $times phi1e $phi1e reset $reset bottom $bottom summing $summing] $sine]
 }
-lassign [sampling_record 0.04 0.03 0.9] data sine
-set delay [model::sampling_delay $data $sine]
+lassign [sampling_record 0.04 0.03] data sine
+set delay [model::sampling_delay $data $sine 1]
 check "delay 40 ps at zero level" {abs([dict get $delay sample_delay_ns] - 0.04) < 0.002} [dict get $delay sample_delay_ns]
 check "delay 30 ps per volt" {abs([dict get $delay sample_delay_level] - 0.03) < 0.003} [dict get $delay sample_delay_level]
-check "summing share 0.9" {abs([dict get $delay share] - 0.9) < 0.01} [dict get $delay share]
-lassign [sampling_record -0.04 0.0 0.9] data sine
-set delay [model::sampling_delay $data $sine]
+check "no square term" {abs([dict get $delay sample_delay_level2]) < 0.003} [dict get $delay sample_delay_level2]
+check "no reading gain" {abs([dict get $delay reading_gain]) < 1e-3} [dict get $delay reading_gain]
+lassign [sampling_record -0.04 0.0] data sine
+set delay [model::sampling_delay $data $sine 1]
 check "negative delay keeps its sign" {abs([dict get $delay sample_delay_ns] + 0.04) < 0.002} [dict get $delay sample_delay_ns]
-lassign [sampling_record 0.04 0.03 0.9 1] data sine
+lassign [sampling_record 0.04 0.03 1] data sine
 check "swapped phi1e fails or reads another delay" \
-    {[catch {model::sampling_delay $data $sine} swapped] || abs([dict get $swapped sample_delay_ns] - 0.04) > 0.01} "read 40 ps"
+    {[catch {model::sampling_delay $data $sine 1} swapped] || abs([dict get $swapped sample_delay_ns] - 0.04) > 0.01} "read 40 ps"
 
 # Ramp hold with known delays: CS 100 ps, next stage 120 ps, offsets 1 and 1.5 mV
 puts "model test: skew"
@@ -116,7 +101,7 @@ proc skew_record {cs_delay next_delay cs_offset next_offset} {
         set edge [lindex $edges $window]
         set sign [expr {$window == 0 ? 1.0 : -1.0}]
         set value [expr {$sign * $slope * ($t - $edge)}]
-        set e [expr {$t > $edge - 17e-9 && $t < $edge ? 1.8 : 0.0}]
+        set e [trapezoid $t [expr {$edge - 17e-9}] $edge]
         set cs_value [expr {$t < $edge + $cs_delay ? $value : $sign * $slope * $cs_delay}]
         set next_value [expr {$t < $edge + $next_delay ? $value : $sign * $slope * $next_delay}]
         lappend times $t
@@ -130,10 +115,11 @@ proc skew_record {cs_delay next_delay cs_offset next_offset} {
 set skew [model::skew [skew_record 100e-12 120e-12 1e-3 1.5e-3]]
 check "CS delay 100 ps" {abs([dict get $skew cs_delay_ns] - 0.1) < 0.002} [dict get $skew cs_delay_ns]
 check "next stage delay 120 ps" {abs([dict get $skew next_delay_ns] - 0.12) < 0.002} [dict get $skew next_delay_ns]
-check "offset of next against CS 0.5 mV" {abs([dict get $skew next_offset] - 0.5e-3) < 2e-5} [dict get $skew next_offset]
+check "next stage offset 1.5 mV" {abs([dict get $skew next_offset] - 1.5e-3) < 2e-5} [dict get $skew next_offset]
+check "CS offset 1 mV" {abs([dict get $skew cs_offset] - 1e-3) < 2e-5} [dict get $skew cs_offset]
 set skew [model::skew [skew_record 120e-12 100e-12 1.5e-3 1e-3]]
 check "delays in the other order" {abs([dict get $skew cs_delay_ns] - 0.12) < 0.002 && abs([dict get $skew next_delay_ns] - 0.1) < 0.002} $skew
-check "offset in the other order -0.5 mV" {abs([dict get $skew next_offset] + 0.5e-3) < 2e-5} [dict get $skew next_offset]
+check "offsets in the other order" {abs([dict get $skew next_offset] - 1e-3) < 2e-5 && abs([dict get $skew cs_offset] - 1.5e-3) < 2e-5} $skew
 set falling [skew_record 100e-12 120e-12 0 0]
 dict set falling ramp [lmap value [dict get $falling ramp] {expr {-$value}}]
 check "a ramp that falls first fails" {[catch {model::skew $falling}]} "no error"
@@ -162,17 +148,33 @@ proc coarse_record {wake slew tau final} {
     }
     return [dict create time $times vc $vc run_c $run]
 }
-set step [model::coarse_step [coarse_record 1.5e-9 0.4e9 1e-9 0.8]]
-check "slew 0.4 V/ns" {abs([dict get $step coarse_slew] - 0.4) < 0.01} [dict get $step coarse_slew]
-check "wake-up 1.5 ns" {abs([dict get $step coarse_wake_ns] - 1.5) < 0.05} [dict get $step coarse_wake_ns]
-set step [model::coarse_step [coarse_record 0.5e-9 0.6e9 1e-9 0.8]]
-check "slew 0.6 V/ns, wake-up 0.5 ns" {abs([dict get $step coarse_slew] - 0.6) < 0.015 && abs([dict get $step coarse_wake_ns] - 0.5) < 0.05} $step
-set flat [coarse_record 1.5e-9 0.4e9 1e-9 0.8]
+set step [model::coarse_step [coarse_record 1.5e-9 0.2e9 1e-9 0.8] 0.8]
+check "slew 0.2 V/ns" {abs([dict get $step coarse_slew] - 0.2) < 0.002} [dict get $step coarse_slew]
+check "wake-up 1.5 ns" {abs([dict get $step coarse_wake_ns] - 1.5) < 0.02} [dict get $step coarse_wake_ns]
+check "slewing ends 0.16 V short, where the rise falls to 80 %" {abs([dict get $step coarse_span] - 0.16) < 0.01} [dict get $step coarse_span]
+set step [model::coarse_step [coarse_record 0.5e-9 0.3e9 0.5e-9 0.8] 0.8]
+check "slew 0.3 V/ns, wake-up 0.5 ns" {abs([dict get $step coarse_slew] - 0.3) < 0.003 && abs([dict get $step coarse_wake_ns] - 0.5) < 0.02} $step
+set flat [coarse_record 1.5e-9 0.2e9 1e-9 0.8]
 dict set flat vc [lmap value [dict get $flat vc] {expr {-$value}}]
-check "an output that never rises fails" {[catch {model::coarse_step $flat}]} "no error"
-set early [coarse_record 1.5e-9 0.4e9 1e-9 0.8]
+check "an output that never rises fails" {[catch {model::coarse_step $flat 0.8}]} "no error"
+set early [coarse_record 1.5e-9 0.2e9 1e-9 0.8]
 dict set early run_c [lmap value [dict get $early run_c] {expr {0.0}}]
-check "no clamp release fails" {[catch {model::coarse_step $early}]} "no error"
+check "no clamp release fails" {[catch {model::coarse_step $early 0.8}]} "no error"
+
+# Second-order approach with known decay, ring and final value
+puts "model test: coarse approach"
+set times {}
+set values {}
+for {set t 0.0} {$t < 30e-9} {set t [expr {$t + 20e-12}]} {
+    lappend times $t
+    lappend values [expr {$t < 10e-9 ? 0.0 : [model::coarse_trajectory [expr {($t - 10e-9) * 1e9}] 0.78 0.2 0.1 0.3 0.5 0.4]}]
+}
+set data [dict create time $times vc $values release 10e-9]
+set approach [model::coarse_approach $data 0.8 0.2 0.1 0.3 26.5e-9]
+check "decay 0.5 per ns" {abs([dict get $approach coarse_decay] - 0.5) < 0.011} [dict get $approach coarse_decay]
+check "ring 0.4 rad per ns" {abs([dict get $approach coarse_ring] - 0.4) < 0.011} [dict get $approach coarse_ring]
+check "final 0.78 V" {abs([dict get $approach final] - 0.78) < 0.002} [dict get $approach final]
+check "a step too short to fit fails" {[catch {model::coarse_approach $data 0.8 0.2 0.1 0.3 11e-9}]} "no error"
 
 # Agreement picks the worst level, whichever comes first
 puts "model test: agreement"
