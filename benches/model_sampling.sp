@@ -5,7 +5,8 @@ enkstage sampling delay and vc skew, block runs for the stage model
 * The fine MDAC with its opamp off, sampling a sine on phi1 and a vc ramp on phi2ae, each
 * through 50 ohm. Its plates and CS then float until the next conversion, so the held
 * values can be read after each edge. A conversion is shortened to 25 ns because no
-* amplify phase runs.
+* amplify phase runs. The held input drifts over the first dozen conversions while the
+* stage settles, so the caller sets how many run.
 .param tck = 12.5n
 .param tconv = 25n
 .param gap = 0.5n
@@ -64,9 +65,10 @@ esine_p sine_p vcm_source sine_diff 0 0.5
 esine_n sine_n vcm_source sine_diff 0 -0.5
 rsine_p sine_p vinp 50
 rsine_n sine_n vinn 50
-* Each ramp crosses zero at the phi2ae edge, so that a held value differs from zero by
+* The ramps run in the last two conversions, after the bias and the boot switches have
+* settled. Each crosses zero at its phi2ae edge, so that a held value differs from zero by
 * the slope times its delay plus its own offset, and no gain of the reading enters.
-.param tfall = {t2a + 3n + tae + 1.5 * tedge}
+.param tfall = {t2a + 3n + tae + 1.5 * tedge + (conversions - 2) * tconv}
 .param slope = 30e6
 vramp ramp_diff 0 pwl(0 0 {tfall - 6n} {-6n * slope} {tfall + 2n} {2n * slope} {tfall + tconv - 6n} {6n * slope}
 + {tfall + tconv + 2n} {-2n * slope})

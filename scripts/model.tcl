@@ -256,7 +256,8 @@ proc model::sampling_delay {data sine warmup} {
         residual_mv [expr {sqrt($residual / [llength $rows]) * 1e3}]]
 }
 
-# Delay and offset of a held value against a ramp that rises in one window and falls in the next
+# Delay and offset of a held value against a ramp that rises in the last window but one and
+# falls in the last
 proc model::ramp_hold {data column} {
     set times [dict get $data time]
     set top [lindex [lsort -real [dict get $data phi2ae]] end]
@@ -265,7 +266,7 @@ proc model::ramp_hold {data column} {
         error "fewer than two phi2ae edges in the skew record"
     }
     set result {}
-    foreach edge [lrange $edges 0 1] {
+    foreach edge [lrange $edges end-1 end] {
         set ramp [residue::at $times [dict get $data ramp] $edge]
         set slope [expr {([residue::at $times [dict get $data ramp] [expr {$edge + 0.1e-9}]] - [residue::at $times [dict get $data ramp] [expr {$edge - 0.1e-9}]]) / 0.2e-9}]
         set held [residue::at $times [dict get $data $column] [expr {$edge + 2e-9}]]
@@ -450,7 +451,7 @@ proc model::fine_step {data tau_ns} {
 
 # Block runs at this corner, into a parameter dictionary; with_noise is the lowest
 # frequency of the noise term in Hz, or empty for a noiseless model
-proc model::block_runs {with_noise} {
+proc model::block_runs {with_noise {with_delay 1}} {
     variable root
     variable dir
     variable vref
@@ -534,19 +535,26 @@ quit
     set settled [expr {([dict get $fine vf_read] - [dict get $fine fine_kick] * $tail) / (1.0 - $tail)}]
     dict set parameters fine_offset [expr {$settled - $static}]
 
-    # Sampling delay and vc skew
+    # Sampling delay and vc skew. The delay is fitted after 13 conversions, once the held
+    # input has stopped drifting; with static levels it has no effect, so a run for the
+    # skew alone takes 4 conversions and leaves the delay at zero.
     set sine [dict create amplitude 0.78 frequency 12.5e6 phase 0.3 start 5e-9]
-    write_deck sampling [file join $root benches model_sampling.sp] \
-        [dict create amplitude [dict get $sine amplitude] fin [dict get $sine frequency] phase [dict get $sine phase]]
+    set conversions [expr {$with_delay ? 21 : 4}]
+    write_deck sampling [file join $root benches model_sampling.sp] [dict create amplitude [dict get $sine amplitude] \
+        fin [dict get $sine frequency] phase [dict get $sine phase] conversions $conversions]
     simulate sampling
     set record [table [file join $dir sampling.dat] {source bottom summing phi1e reset phi2ae ramp cs_held next_held}]
-    set delay [sampling_delay $record $sine 5]
-    foreach name {sample_delay_ns sample_delay_level sample_delay_level2} {
-        dict set parameters $name [dict get $delay $name]
+    if {$with_delay} {
+        set delay [sampling_delay $record $sine 13]
+        foreach name {sample_delay_ns sample_delay_level sample_delay_level2} {
+            dict set parameters $name [dict get $delay $name]
+        }
+        puts [format "model: sampling fit over %d conversions, reading gain %.5f, offset %.3f mV, residual %.3f mV rms" \
+            [dict get $delay points] [dict get $delay reading_gain] [expr {[dict get $delay reading_offset] * 1e3}] \
+            [dict get $delay residual_mv]]
+    } else {
+        puts "model: static levels, so the sampling delay is not measured and stays at zero"
     }
-    puts [format "model: sampling fit over %d conversions, reading gain %.5f, offset %.3f mV, residual %.3f mV rms" \
-        [dict get $delay points] [dict get $delay reading_gain] [expr {[dict get $delay reading_offset] * 1e3}] \
-        [dict get $delay residual_mv]]
     set skew [skew $record]
     foreach name {cs_delay_ns next_delay_ns next_offset} {
         dict set parameters $name [dict get $skew $name]
@@ -713,12 +721,13 @@ proc model::run_agreement {} {
     variable root
     variable dir
     variable vref
-    set parameters [block_runs ""]
+    set parameters [block_runs "" 0]
     write_parameters [file join $dir stage_model.params] $parameters
 
     # The stage exactly as its own bench runs it, with the enables also written out
-    write_deck stage [file join $root benches stage.sp] {} "" \
-        [list "wrdata edges.dat v(xdut.en_c) v(xdut.run_c) v(xdut.en_f) v(xdut.run_f) v(xdut.strobe)"]
+    write_deck stage [file join $root benches stage.sp] {} "" [list "let en_c = v(xdut.en_c)" \
+        "let run_c = v(xdut.run_c)" "let en_f = v(xdut.en_f)" "let run_f = v(xdut.run_f)" \
+        "let strobe = v(xdut.strobe)" "wrdata edges.dat en_c run_c en_f run_f strobe"]
     set deck [slurp [file join $dir stage.sp]]
     regsub {(?n)^\.control$} $deck ".save v(xdut.en_c) v(xdut.run_c) v(xdut.en_f) v(xdut.run_f) v(xdut.strobe)\n.control" deck
     spit [file join $dir stage.sp] $deck
