@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading it against the specification
      - vc is sampled onto CS and onto the next stage by unrelated edges, so their difference enters the residue one to one (0.2 to 0.5 mV input-referred at ss_hot).
      - Blocks residue
      - One buffered net, phi2ae, opens CS's top-plate switch and is the port that opens the next stage's vc switch. The coarse clamps return one gap after it.
-     - Stage bench: vc and vf are read from the next stage's capacitors, sampled through boot switches on phi2ae and phi2be. The model's skew term is later.
+     - Stage bench: vc and vf are read from the next stage's capacitors, sampled through boot switches on phi2ae and phi2be. The model and sndr benches measure the delay from phi2ae to each sample of vc (benches/model_sampling.sp), and the model carries both. In the sndr bench's runs (commit d07d737) the next stage took vc 5 ps before CS at ss_hot and 102 ps before it at ss_cold, against the 20 ps of the fix, so the fix is not met at ss_cold (see the design failures).
    * - R2
      - Plain switches near 0.9 V do not conduct at 1.71 V and -40 C, so a residue lands 150 mV off.
      - Blocks function and residue
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading it against the specification
      - The SNDR row samples ideally, so a boot switch whose on-resistance moves with the level passes every row.
      - Blocks sndr
      - The sampling network's delay against level and slope, measured in a slow-corner block run with the source impedance, is applied to the model's sampled input.
-     - Later (model and sndr). Listed in signoff/pending.
+     - The sndr bench fits the fine plates' held input to a 12.5 MHz sine through 50 ohm after 13 conversions (benches/model_sampling.sp) and moves the model's sampled input by its slope times that delay. On commit d07d737 the delay was −0.446 ns at ss_hot and −0.342 ns at ss_cold, with under 6 ps/V of level dependence, and sndr read 60.50 dB at ss_hot and 61.02 dB at ss_cold. With one CS unit left out (the planted fault) it read 38.09 and 37.71 dB.
    * - S3
      - Bisection with alterparam re-evaluates the kit's mismatch at every step, so each step tests another comparator.
      - Hides threshold misses

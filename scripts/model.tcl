@@ -190,7 +190,7 @@ proc model::fit {rows values} {
     return $result
 }
 
-# Times in ns and columns of a wrdata table
+# Time and the named columns of a wrdata table
 proc model::table {path names} {
     lassign [residue::read_table $path] header rows
     set result [dict create time [residue::column $header $rows time]]

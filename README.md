@@ -76,8 +76,29 @@ Run the project's own tests:
 | `make headroom` | Vds - Vdsat of every device of the fine stack in phi2b at the five corners, on the schematic |
 | `make crossed` | The block benches at skewed, low-supply and crossed-passive corners outside the locked set |
 | `make switches` | On-resistance of every switch type over the levels that the bias cell gives, at ss_cold |
+| `make model` | Compiles the stage model with its replay and SNDR testbenches in Icarus and runs the SNDR testbench once at design values |
 
 CI (`.ci/run`) installs what it uses, runs `make check`, and then runs `signoff run` on each configuration in signoff/: enkstage.toml for the stage and fine_core.toml for the drawn core. What is not met or not built yet is listed in signoff/pending.
+
+## Stage model
+
+model/stage_model.sv is a real-number SystemVerilog model of the stage with the same ports as the sequencer sees them. It samples vin on the fall of phi1e, decides on the rise of strobe, and delivers vc_next at the fall of phi2ae and vf_next and residue = vc_next + vf_next at the fall of phi2be, all differential in volts. Its parameters are read from the file named by `+stage_params=FILE`, one `name value` a line. Without a file every parameter keeps its design value, so the sequencer's testbench runs with no block run. `+stage_seed=N` seeds the noise and `+stage_noiseless` turns it off.
+
+| Term | Model | Parameters | Block run |
+|---|---|---|---|
+| Sampling | vin moved by its slope times d0 + d1·vin + d2·vin² | sample_delay_ns, sample_delay_level, sample_delay_level2 | benches/model_sampling.sp: the fine MDAC samples a 12.5 MHz sine through 50 Ω; the plates minus the summing node at the instant reset_b opens the summing node, fitted after 13 conversions |
+| Sub-ADC | Two thresholds on the sampled input | threshold_hi, threshold_lo | benches/threshold.sp |
+| Coarse MDAC | Static value from the loop gain, less a compression term, reached by slewing and then a second-order approach | coarse_loop_gain, coarse_compression, coarse_slew, coarse_span, coarse_wake_ns, coarse_decay, coarse_ring | benches/stability.sp (loop gain), benches/wakeup.sp (the 0.8 V step, fitted up to the fall of phi2ae) |
+| vc on CS and the next stage | vc taken at its own delay after phi2ae for each, and the next stage's offset | cs_delay_ns, next_delay_ns, next_offset | benches/model_sampling.sp: a 30 mV/ns ramp through zero at each of two phi2ae edges, rising then falling |
+| Fine MDAC | (1 + C1F/C2F)·vin − (C1F/C2F)·D·Vref − (CS/C2F)·vc on CS, times T/(1 + T), plus an offset, approached from the output's kick with the loop's time constant | ratio_c1, ratio_cs, fine_loop_gain, fine_tau_ns, fine_offset, fine_kick, fine_wake_ns | benches/fine_ratio.sp (ratios of the extracted core), benches/stability.sp (loop gain, crossover), benches/wakeup.sp (kick, and the offset at 0.35 V, D = +1, vc = −0.095 V) |
+| Noise | Gaussian, input-referred, added to the sampled input | noise_rms | benches/noise.sp, integrated from 9.77 kHz |
+
+Two command benches run the block decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at their own corner, write the parameter file in their run folder and run the model in Icarus. Nothing is kept between runs. Each bench lists the leaf cells and every kit cell of the stage in its `cell` key, so the fine core is the one extracted in the same run.
+
+- `model` (rows model_agreement at tt, ss_hot and ss_cold) also runs benches/stage.sp unchanged, with the sequencer's enables written out as well, and replays its input and every phase edge into the model without noise. It prints, for each of the 16 levels, the transistors' and the model's input-referred residue error, and their largest difference as `agreement_mv`. With static levels the sampling delay has no effect, so this bench runs the sampling deck for the vc delays only.
+- `sndr` (row sndr at ss_hot and ss_cold) drives the model with its noise at 20 MS/s with a 0.76 V sine of 1003 cycles in 2048 conversions (9.79 MHz). The residue is quantised to 9 bits over ±0.8 V as ideal later stages, and `sndr_db` comes from a three-parameter sine fit at the known frequency. The noise term integrates the noise bench's .noise from 9.77 kHz, the bin width of the record, because slower noise is a drift within one record that the fit's offset takes. Below 10 kHz the noise bench's replica reset path sets the estimate at the hot corners (1.02 mV at ss_hot from 1 kHz, 0.24 mV from 9.77 kHz).
+
+The model leaves out the charge injection that depends on the level, the bootstrap switches' nonlinearity in the fine plates' charge beyond the delay, and any settling that spans conversions.
 
 ## Layout of the sources
 
@@ -86,8 +107,9 @@ CI (`.ci/run`) installs what it uses, runs `make check`, and then runs `signoff 
 | xschem/ | Leaf cells: boot_switch, comparator, ota_coarse, ota_fine and fine_core, bias |
 | spice/ | Levels above the leaves: mdac_coarse, mdac_fine, subadc, stage_core, enkstage |
 | rtl/ | The sequencer, seq |
+| model/ | The stage model and its replay and SNDR testbenches |
 | benches/ | ngspice testbenches |
-| scripts/ | Netlisting, synthesis, the fine core's layout, and the residue, limits and stress post-processors |
+| scripts/ | Netlisting, synthesis, the fine core's layout, the residue, limits and stress post-processors, and the model's block runs and measurements (model.tcl) |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | The project's own tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | Design review, design failures and the layout picture (made by scripts/layout_png.py) |

@@ -166,3 +166,15 @@ With the tail at 0.23 V, the wakeup bench read 10.3 mV at ss_cold (limit 10 mV) 
 ## Fine core: a clock wired beside one half of each pair
 
 In the whole CI rehearsal of the first drawn core, every level at every corner missed, with the fine output about 5 mV off in the same direction at each level (tt stage bench: residue_err_mv 2.71, wrong_levels 16). The extraction showed 3.0 fF from the opamp's tail enable en to sum_p against 0.24 fF to sum_n, and 3.3 fF from en to vfp against 0.25 fF to vfn. The rows ordered their tracks with the p half of each pair at one end and the n half at the other, so the p half sat beside the enable's track over the whole row. Each pair's two tracks now run side by side between grounded tracks, nearest the row, and the en couplings to sum_p and sum_n are 0.16 fF each. The gain bench at tt (nominal sample, extracted core) then read residue errors of 0.01 and 0.12 mV at ±150 mV, against 2.40 and 2.26 mV before.
+
+## Model sampling run: the held input drifts over the first conversions
+
+The first sampling block run of the stage model (benches/model_sampling.sp at tt, 13 conversions of 25 ns, the delay fitted after 5) left 0.44 mV rms in the fit and gave the held input 63 ps/V and 120 ps/V² of delay against level. Over the first dozen conversions the delay from the phi1e edge to the held input moved from −0.12 to −0.35 ns, and the summing-node switch's gate drive (reset_b) crossed half the supply 80 ps earlier from one conversion to the last. A run that started 145 ns later gave the same figures to four digits, so the drift follows the conversions rather than the time since the operating point. Run with 21 conversions and fitted after 13, the fit leaves 0.02 mV rms at tt and 0.007 mV at ss_hot, with under 6 ps/V of level dependence. The node that drifts has not been found. The sndr bench now fits after 13 conversions, and the stage bench, which measures after two warm-up conversions, may carry the same drift in its first levels.
+
+## Coarse step: overshoot and a slow ring
+
+In the wakeup bench at tt the coarse MDAC's 0.8 V step slews at 0.17 V/ns, overshoots to 0.899 V 7 ns after the clamp release and rings with a period of about 15 ns, so vc ends phi2a at 0.776 V, 3 % short. The stability bench gives the loop a 119 MHz crossover (1.34 ns), 59.7° of margin and 41.4 dB of gain, which as a single pole would leave vc within 0.9 % and still. The stage model therefore fits slewing, a second-order approach and a large-signal final value to this step (5.3 mV rms at tt) instead of using the crossover's time constant. The cause of the slow ring, which the loop's small-signal margin does not show, has not been found.
+
+## vc taken by the next stage 0.1 ns before CS at ss_cold
+
+The sndr bench's block run (benches/model_sampling.sp, commit d07d737) ramps vc at 30 mV/ns through zero at a phi2ae edge, rising in one conversion and falling in the next, and reads what CS and the next stage hold. At ss_cold CS holds vc as it was 17 ps after the edge and the next stage as it was 85 ps before it, so the two samples are 102 ps apart, against the 20 ps that the plan allows for R1. At ss_hot they are 5 ps apart, and at tt 39 ps (the model bench's run of four conversions). The next stage's held value lags through its own boot switch and 60 um top-plate switch on 0.8 pF, which CS's switches do not match at the cold corner. Every millivolt per nanosecond that vc still moves at the end of phi2a then costs 0.05 mV input-referred at ss_cold. Not fixed: the switches on the two sides of phi2ae must be matched in on-resistance times capacitance at ss_cold.
