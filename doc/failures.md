@@ -177,4 +177,4 @@ In the wakeup bench at tt the coarse MDAC's 0.8 V step slews at 0.17 V/ns, overs
 
 ## vc taken by the next stage 0.1 ns before CS at ss_cold
 
-The sndr bench's block run (benches/model_sampling.sp, commit d07d737) ramps vc at 30 mV/ns through zero at a phi2ae edge, rising in one conversion and falling in the next, and reads what CS and the next stage hold. At ss_cold CS holds vc as it was 17 ps after the edge and the next stage as it was 85 ps before it, so the two samples are 102 ps apart, against the 20 ps that the plan allows for R1. At ss_hot they are 5 ps apart, and at tt 39 ps (the model bench's run of four conversions). The next stage's held value lags through its own boot switch and 60 um top-plate switch on 0.8 pF, which CS's switches do not match at the cold corner. Every millivolt per nanosecond that vc still moves at the end of phi2a then costs 0.05 mV input-referred at ss_cold. Not fixed: the switches on the two sides of phi2ae must be matched in on-resistance times capacitance at ss_cold.
+The sndr bench's block run (benches/model_sampling.sp, commit d07d737) ramps vc at 30 mV/ns through zero at a phi2ae edge, rising in one conversion and falling in the next, and reads what CS and the next stage hold. At ss_cold CS holds vc as it was 17 ps after the edge and the next stage as it was 85 ps before it, so the two samples are 102 ps apart, against the 20 ps that the plan allows for R1. At ss_hot they are 5 ps apart, and at tt 39 ps (the model bench's run of four conversions). The cause has not been analysed. Each held value lags vc through its own boot switches and top-plate switch, so their on-resistances times capacitances may track apart with temperature. Every millivolt per nanosecond that vc still moves at the end of phi2a then costs 0.05 mV input-referred at ss_cold. Not fixed: the switches on the two sides of phi2ae must be matched in on-resistance times capacitance at ss_cold.
