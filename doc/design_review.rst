@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading it against the specification
      - vc is sampled onto CS and onto the next stage by unrelated edges, so their difference enters the residue one to one (0.2 to 0.5 mV input-referred at ss_hot).
      - Blocks residue
      - One buffered net, phi2ae, opens CS's top-plate switch and is the port that opens the next stage's vc switch. The coarse clamps return one gap after it.
-     - Stage bench: vc and vf are read from the next stage's capacitors, sampled through boot switches on phi2ae and phi2be. The model and sndr benches measure the delay from phi2ae to each sample of vc (benches/model_sampling.sp), and the model carries both. In the sndr bench's runs (commit d07d737) the next stage took vc 5 ps before CS at ss_hot and 102 ps before it at ss_cold, against the 20 ps of the fix, so the fix is not met at ss_cold (see the design failures).
+     - Stage bench: vc and vf are read from the next stage's capacitors, sampled through boot switches on phi2ae and phi2be. The model and sndr benches measure the delay from phi2ae to each sample of vc (benches/model_sampling.sp), and the model carries both. In the sndr bench's runs (commits d07d737 and b04af82) the next stage took vc 5 ps before CS at ss_hot and 102 ps before it at ss_cold, against the 20 ps of the fix, so the fix is not met at ss_cold (see the design failures).
    * - R2
      - Plain switches near 0.9 V do not conduct at 1.71 V and -40 C, so a residue lands 150 mV off.
      - Blocks function and residue
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading it against the specification
      - Model agreement had no budget.
      - Risks model_agreement
      - Injection and sampling, which the model leaves out, together within 0.15 mV.
-     - Later (model).
+     - The model bench (commit b04af82): 0.546 mV at tt, 0.189 mV at ss_hot and 2.094 mV at ss_cold, so the budget is not met at tt and ss_cold. What the model leaves out at tt is larger than 0.15 mV (see the design failures).
    * - R7
      - The flow removes the delay cells that make the gaps.
      - Blocks function at ff_cold
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading it against the specification
      - The SNDR row samples ideally, so a boot switch whose on-resistance moves with the level passes every row.
      - Blocks sndr
      - The sampling network's delay against level and slope, measured in a slow-corner block run with the source impedance, is applied to the model's sampled input.
-     - The sndr bench fits the fine plates' held input to a 12.5 MHz sine through 50 ohm after 13 conversions (benches/model_sampling.sp) and moves the model's sampled input by its slope times that delay. On commit d07d737 the delay was −0.446 ns at ss_hot and −0.342 ns at ss_cold, with under 6 ps/V of level dependence, and sndr read 60.50 dB at ss_hot and 61.02 dB at ss_cold. With one CS unit left out (the planted fault) it read 38.09 and 37.71 dB.
+     - The sndr bench fits the fine plates' held input to a 12.5 MHz sine through 50 ohm after 13 conversions (benches/model_sampling.sp) and moves the model's sampled input by its slope times that delay. On commit b04af82 the delay was −0.446 ns at ss_hot and −0.342 ns at ss_cold, with under 6 ps/V of level dependence, and sndr read 60.50 dB at ss_hot and 61.02 dB at ss_cold. With one CS unit left out (the planted fault, applied to a copy of commit d07d737) it read 38.09 and 37.71 dB.
    * - S3
      - Bisection with alterparam re-evaluates the kit's mismatch at every step, so each step tests another comparator.
      - Hides threshold misses
@@ -434,25 +434,30 @@ The first whole CI run (commit 80329e7, ``.ci/run`` in a fresh clone, 8 cores, e
      - 1
      - 1
      - 0.1
-   * - model's own stage runs (later), at tt, ss_hot and ss_cold
-     - 3
+   * - model (block runs, the stage with the extracted core, the model in Icarus)
+     - 3 corners
      - 
-     - 1353 (as stage)
-     - 68
-   * - sndr (later, model only)
+     - 1832 (tt), 1737 (ss_hot), 2290 (ss_cold)
+     - 98
+   * - sndr (block runs with the 21-conversion sampling run, the model in Icarus), ss_hot and ss_cold
      - 2
      - 
-     - not built
-     - about 5
+     - 457 (ss_hot), 526 (ss_cold)
+     - 16
+   * - fault cs_unit_missing (sndr again at both corners)
+     - 2
+     - 
+     - 325 (ss_hot), 448 (ss_cold)
+     - 13
 
-The stage figures come from the scratch runs of the previous section. On commit d2a954b the stage bench took 21 minutes of CPU at tt, against the 33 minutes recorded with the first cut. The stage30, gain, threshold, wakeup, stability and noise figures come from ``signoff sim signoff/enkstage.toml BENCH --corner C`` (``--samples 2 -j 1`` for gain and threshold), with the old figures from the same command on a copy of the configuration without ``klu``.
+The model, sndr and fault figures are the user time of ``/usr/bin/time -v signoff sim signoff/enkstage.toml BENCH --corner C`` on commit b04af82 (the fault's on a copy of commit d07d737 with the patch applied), with the fine core extracted and three to eight other runs on the machine. In the model bench the stage run takes 95 % of the time and the block runs about 170 s. In the sndr bench the sampling run of 21 conversions takes about 250 s and the wakeup run about 110 s. The stage figures come from the scratch runs of the previous section. On commit d2a954b the stage bench took 21 minutes of CPU at tt, against the 33 minutes recorded with the first cut. The stage30, gain, threshold, wakeup, stability and noise figures come from ``signoff sim signoff/enkstage.toml BENCH --corner C`` (``--samples 2 -j 1`` for gain and threshold), with the old figures from the same command on a copy of the configuration without ``klu``.
 
 Counting the later runs, CI needs about 290 CPU-minutes, against about 215 without them. On 2 cores with two runs at once that is about 145 minutes, over the 100-minute aim and the 120-minute limit. On 8 cores, with runs taking two to three times their CPU time under full load, it is about 75 to 110 minutes, set by the slow-corner stage runs, which start with the others and take about 45 minutes each. The aims are not met yet.
 
 With the extracted fine core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Once every bench simulates the extracted fine core, the stage runs cost more. In the whole CI rehearsal of commit 3647427 (8 cores, eight runs at once, each at about 100 % of a core) the five stage runs took 25 to 33 minutes each (tt 28, ss_hot 27, ss_cold 33, ff_hot 25, ff_cold 28), against 1353 s (23 minutes of CPU) for the schematic core at tt in the table above. CI then needs about 265 CPU-minutes before the model's runs are added, about 135 minutes on 2 cores, over the 120-minute limit. On this machine the rehearsal took 3071 s (51 minutes). Cutting the stage bench is the first item left open: the boot switches hold 39 % of its devices and most of the nodes that set the time step.
+Once every bench simulates the extracted fine core, the stage runs cost more. In the whole CI rehearsal of commit 3647427 (8 cores, eight runs at once, each at about 100 % of a core) the five stage runs took 25 to 33 minutes each (tt 28, ss_hot 27, ss_cold 33, ff_hot 25, ff_cold 28), against 1353 s (23 minutes of CPU) for the schematic core at tt in the table above. CI then needs about 265 CPU-minutes before the model's runs are added, about 135 minutes on 2 cores, over the 120-minute limit. On this machine the rehearsal took 3071 s (51 minutes). Cutting the stage bench is the first item left open: the boot switches hold 39 % of its devices and most of the nodes that set the time step. The model bench's three stage runs, the sndr bench and the planted CS fault add about 125 CPU-minutes (table above), so CI needs about 390 CPU-minutes: about 195 minutes on 2 cores, and on 8 cores no less than the 30 to 40 minutes of one slow-corner stage run under load, about 50 minutes if the runs pack perfectly.
 
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~

@@ -100,6 +100,16 @@ Two command benches run the block decks through `$SIGNOFF_HEADER` and `$SIGNOFF_
 
 The model leaves out the charge injection that depends on the level, the bootstrap switches' nonlinearity in the fine plates' charge beyond the delay, and any settling that spans conversions.
 
+The figures below come from `signoff sim signoff/enkstage.toml BENCH --corner C` on commit b04af82, with the fine core extracted. The fault's figures come from the same command on a copy of commit d07d737 with tests/faults/cs_unit_missing.patch applied and `make build` run.
+
+| Row | Limit | tt | ss_hot | ss_cold | Status |
+|---|---|---|---|---|---|
+| model_agreement (model against transistors) | ≤ 0.3 mV | 0.546 mV | 0.189 mV | 2.094 mV | not met at tt and ss_cold |
+| sndr (model) | ≥ 57 dB | | 60.50 dB | 61.02 dB | met |
+| sndr with one CS unit left out (planted fault) | ≥ 57 dB must fail | | 38.09 dB | 37.71 dB | caught |
+
+At tt the transistors' residue error follows the sign of the input with up to 0.44 mV, which the model does not carry, and at ss_cold the model's vc skew term has the wrong sign, because the coarse MDAC's step in the wakeup bench does not end phi2a as the coarse MDAC does in the stage. The design failures give the analysis.
+
 ## Layout of the sources
 
 | Folder | Contents |
