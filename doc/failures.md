@@ -177,8 +177,8 @@ In the wakeup bench at tt the coarse MDAC's 0.8 V step slews at 0.17 V/ns, overs
 
 ## vc taken by the next stage 0.1 ns before CS at ss_cold
 
-The sndr bench's block run (benches/model_sampling.sp, commit d07d737) ramps vc at 30 mV/ns through zero at a phi2ae edge, rising in one conversion and falling in the next, and reads what CS and the next stage hold. At ss_cold CS holds vc as it was 17 ps after the edge and the next stage as it was 85 ps before it, so the two samples are 102 ps apart, against the 20 ps that the plan allows for R1. At ss_hot they are 5 ps apart, and at tt 39 ps (the model bench's run of four conversions). The cause has not been analysed. Each held value lags vc through its own boot switches and top-plate switch, so their on-resistances times capacitances may track apart with temperature. Every millivolt per nanosecond that vc still moves at the end of phi2a then costs 0.05 mV input-referred at ss_cold. Not fixed: the switches on the two sides of phi2ae must be matched in on-resistance times capacitance at ss_cold.
+The sndr bench's block run (benches/model_sampling.sp, commit d07d737) ramps vc at 30 mV/ns through zero at a phi2ae edge, rising in one conversion and falling in the next, and reads what CS and the next stage hold. At ss_cold CS holds vc as it was 17 ps after the edge and the next stage as it was 85 ps before it, so the two samples are 102 ps apart, against the 20 ps that the plan allows for R1. At ss_hot they are 5 ps apart, and at tt 39 ps (the model bench's run of four conversions). The cause has not been analysed. Each held value lags vc through its own boot switches and top-plate switch, so their on-resistances times capacitances may track apart with temperature. Every millivolt per nanosecond that vc still moves at the end of phi2a then costs 0.05 mV input-referred at ss_cold, and in the stage vc still moves at 4 to 10 mV/ns there (see the model agreement below), which accounts for the residue row's miss at ss_cold. Not fixed: the switches on the two sides of phi2ae must be matched in on-resistance times capacitance at ss_cold, or vc must settle before phi2ae falls.
 
 ## Model agreement at tt and ss_cold
 
-The model bench (`signoff sim signoff/enkstage.toml model --corner C`, commit b04af82) met 0.3 mV at ss_hot with 0.189 mV and missed at tt with 0.546 mV and at ss_cold with 2.094 mV. The model's own residue errors stay within 0.11 mV at tt, while the transistors' reach −0.33 and +0.44 mV at ±0.78 V, with the sign of the input. Given the transistors' own vc, the fine output at tt differs from the fine path's equation (extracted ratios, loop gain, wakeup offset) by −0.06 to −0.80 mV for positive inputs and −0.24 to +1.0 mV for negative ones. A fit of that difference to an offset, a gain on vc and a share of the previous conversion's input (−0.9 mV per volt of vc and +0.6 mV per volt of the input before, in vf) leaves 0.12 mV input-referred, so the missing terms are a gain on vc between CS and the next stage and a memory of the conversion before. A block run of the fine MDAC alone over seven conversions with vc from a 300 ohm source gave the opposite sign for the gain on vc (+0.24 % of vc in vf) and made the agreement worse (1.19 mV at tt when replayed on the same stage record), so it was not kept: the term lies in how vc reaches CS and the next stage in the whole stage, not in the fine core. At ss_cold the transistors' error is −0.44 % of the residue, while the model's skew term has the opposite sign: the wakeup bench's coarse step falls at 10 mV/ns at the phi2ae edge, and the next stage takes vc 0.1 to 0.2 ns before CS, so the model puts the residue above its ideal value where the stage puts it below. The coarse MDAC needs a block run in the stage's periodic steady state (several conversions with the bias cell and the sequencer's spacing) rather than one step from the operating point. Not fixed.
+The model bench (`signoff sim signoff/enkstage.toml model --corner C`, commit b04af82) met 0.3 mV at ss_hot with 0.189 mV and missed at tt with 0.546 mV and at ss_cold with 2.094 mV. The model's own residue errors stay within 0.11 mV at tt, while the transistors' reach −0.33 and +0.44 mV at ±0.78 V, with the sign of the input. Given the transistors' own vc, the fine output at tt differs from the fine path's equation (extracted ratios, loop gain, wakeup offset) by −0.06 to −0.80 mV for positive inputs and −0.24 to +1.0 mV for negative ones. A fit of that difference to an offset, a gain on vc and a share of the previous conversion's input (−0.9 mV per volt of vc and +0.6 mV per volt of the input before, in vf) leaves 0.12 mV input-referred, so the missing terms are a gain on vc between CS and the next stage and a memory of the conversion before. A block run of the fine MDAC alone over seven conversions with vc from a 300 ohm source gave the opposite sign for the gain on vc (+0.24 % of vc in vf) and made the agreement worse (1.19 mV at tt when replayed on the same stage record), so it was not kept: the term lies in how vc reaches CS and the next stage in the whole stage, not in the fine core. At ss_cold the transistors' error is −0.44 % of the residue, while the model's skew term has the opposite sign: the wakeup bench's coarse step falls at 10 mV/ns at the phi2ae edge, and the next stage takes vc 0.1 to 0.2 ns before CS, so the model puts the residue above its ideal value where the stage puts it below. A scratch copy of the gain bench (stage_core, levels ±150 mV, CS's plates and the phi2ae edge saved, commit 4901042) shows what happens in the stage. At ss_cold vc is still growing in magnitude at the phi2ae edge, at 9.8 mV/ns at +301 mV and 4.2 mV/ns at −301 mV, and the next stage holds 2.0 mV less than CS at +301 mV and 1.2 mV less in magnitude at −301 mV. That difference is the residue error, and the scratch run's gain error is −0.68 % (−0.045 % at tt, where the two holds differ by +0.51 and −0.18 mV). So the coarse MDAC needs a block run in the stage's periodic steady state (several conversions with the bias cell and the sequencer's spacing) rather than one step from the operating point, and the residue row's miss at ss_cold comes from the vc skew of R1. Not fixed.
