@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading it against the specification
      - Model agreement had no budget.
      - Risks model_agreement
      - Injection and sampling, which the model leaves out, together within 0.15 mV.
-     - The model bench (commit b04af82): 0.546 mV at tt, 0.189 mV at ss_hot and 2.094 mV at ss_cold, so the budget is not met at tt and ss_cold. What the model leaves out at tt is larger than 0.15 mV (see the design failures).
+     - The model bench (commit d07d737 at tt and ss_hot, b04af82 at ss_cold): 0.546 mV at tt, 0.189 mV at ss_hot and 2.094 mV at ss_cold, so the budget is not met at tt and ss_cold. What the model leaves out at tt is larger than 0.15 mV (see the design failures).
    * - R7
      - The flow removes the delay cells that make the gaps.
      - Blocks function at ff_cold
@@ -450,7 +450,7 @@ The first whole CI run (commit 80329e7, ``.ci/run`` in a fresh clone, 8 cores, e
      - 325 (ss_hot), 448 (ss_cold)
      - 13
 
-The model, sndr and fault figures are the user time of ``/usr/bin/time -v signoff sim signoff/enkstage.toml BENCH --corner C`` on commit b04af82 (the fault's on a copy of commit d07d737 with the patch applied), with the fine core extracted and three to eight other runs on the machine. In the model bench the stage run takes 95 % of the time and the block runs about 170 s. In the sndr bench the sampling run of 21 conversions takes about 250 s and the wakeup run about 110 s. The stage figures come from the scratch runs of the previous section. On commit d2a954b the stage bench took 21 minutes of CPU at tt, against the 33 minutes recorded with the first cut. The stage30, gain, threshold, wakeup, stability and noise figures come from ``signoff sim signoff/enkstage.toml BENCH --corner C`` (``--samples 2 -j 1`` for gain and threshold), with the old figures from the same command on a copy of the configuration without ``klu``.
+The model, sndr and fault figures are the user time of ``/usr/bin/time -v signoff sim signoff/enkstage.toml BENCH --corner C`` on commits d07d737 (model at tt and ss_hot) and b04af82 (model at ss_cold, sndr), which differ in one comment, and on a copy of commit d07d737 with the patch applied (fault), with the fine core extracted and three to eight other runs on the machine. In the model bench the stage run takes 95 % of the time and the block runs about 170 s. In the sndr bench the sampling run of 21 conversions takes about 250 s and the wakeup run about 110 s. The stage figures come from the scratch runs of the previous section. On commit d2a954b the stage bench took 21 minutes of CPU at tt, against the 33 minutes recorded with the first cut. The stage30, gain, threshold, wakeup, stability and noise figures come from ``signoff sim signoff/enkstage.toml BENCH --corner C`` (``--samples 2 -j 1`` for gain and threshold), with the old figures from the same command on a copy of the configuration without ``klu``.
 
 Counting the later runs, CI needs about 290 CPU-minutes, against about 215 without them. On 2 cores with two runs at once that is about 145 minutes, over the 100-minute aim and the 120-minute limit. On 8 cores, with runs taking two to three times their CPU time under full load, it is about 75 to 110 minutes, set by the slow-corner stage runs, which start with the others and take about 45 minutes each. The aims are not met yet.
 

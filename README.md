@@ -100,7 +100,7 @@ Two command benches run the block decks through `$SIGNOFF_HEADER` and `$SIGNOFF_
 
 The model leaves out the charge injection that depends on the level, the bootstrap switches' nonlinearity in the fine plates' charge beyond the delay, and any settling that spans conversions.
 
-The figures below come from `signoff sim signoff/enkstage.toml BENCH --corner C` on commit b04af82, with the fine core extracted. The fault's figures come from the same command on a copy of commit d07d737 with tests/faults/cs_unit_missing.patch applied and `make build` run.
+The figures below come from `signoff sim signoff/enkstage.toml BENCH --corner C` with the fine core extracted: model at tt and ss_hot on commit d07d737, model at ss_cold and sndr on commit b04af82, which differs from d07d737 in one comment of the scripts. The fault's figures come from the same command on a copy of commit d07d737 with tests/faults/cs_unit_missing.patch applied and `make build` run.
 
 | Row | Limit | tt | ss_hot | ss_cold | Status |
 |---|---|---|---|---|---|

@@ -181,4 +181,4 @@ The sndr bench's block run (benches/model_sampling.sp, commit d07d737) ramps vc 
 
 ## Model agreement at tt and ss_cold
 
-The model bench (`signoff sim signoff/enkstage.toml model --corner C`, commit b04af82) met 0.3 mV at ss_hot with 0.189 mV and missed at tt with 0.546 mV and at ss_cold with 2.094 mV. The model's own residue errors stay within 0.11 mV at tt, while the transistors' reach −0.33 and +0.44 mV at ±0.78 V, with the sign of the input. Given the transistors' own vc, the fine output at tt differs from the fine path's equation (extracted ratios, loop gain, wakeup offset) by −0.06 to −0.80 mV for positive inputs and −0.24 to +1.0 mV for negative ones. A fit of that difference to an offset, a gain on vc and a share of the previous conversion's input (−0.9 mV per volt of vc and +0.6 mV per volt of the input before, in vf) leaves 0.12 mV input-referred, so the missing terms are a gain on vc between CS and the next stage and a memory of the conversion before. A block run of the fine MDAC alone over seven conversions with vc from a 300 ohm source gave the opposite sign for the gain on vc (+0.24 % of vc in vf) and made the agreement worse (1.19 mV at tt when replayed on the same stage record), so it was not kept: the term lies in how vc reaches CS and the next stage in the whole stage, not in the fine core. At ss_cold the transistors' error is −0.44 % of the residue, while the model's skew term has the opposite sign: the wakeup bench's coarse step falls at 10 mV/ns at the phi2ae edge, and the next stage takes vc 0.1 to 0.2 ns before CS, so the model puts the residue above its ideal value where the stage puts it below. A scratch copy of the gain bench (stage_core, levels ±150 mV, CS's plates and the phi2ae edge saved, commit 4901042) shows what happens in the stage. At ss_cold vc is still growing in magnitude at the phi2ae edge, at 9.8 mV/ns at +301 mV and 4.2 mV/ns at −301 mV, and the next stage holds 2.0 mV less than CS at +301 mV and 1.2 mV less in magnitude at −301 mV. That difference is the residue error, and the scratch run's gain error is −0.68 % (−0.045 % at tt, where the two holds differ by +0.51 and −0.18 mV). So the coarse MDAC needs a block run in the stage's periodic steady state (several conversions with the bias cell and the sequencer's spacing) rather than one step from the operating point, and the residue row's miss at ss_cold comes from the vc skew of R1. Not fixed.
+The model bench (`signoff sim signoff/enkstage.toml model --corner C`, commit d07d737 at tt and ss_hot, b04af82 at ss_cold) met 0.3 mV at ss_hot with 0.189 mV and missed at tt with 0.546 mV and at ss_cold with 2.094 mV. The model's own residue errors stay within 0.11 mV at tt, while the transistors' reach −0.33 and +0.44 mV at ±0.78 V, with the sign of the input. Given the transistors' own vc, the fine output at tt differs from the fine path's equation (extracted ratios, loop gain, wakeup offset) by −0.06 to −0.80 mV for positive inputs and −0.24 to +1.0 mV for negative ones. A fit of that difference to an offset, a gain on vc and a share of the previous conversion's input (−0.9 mV per volt of vc and +0.6 mV per volt of the input before, in vf) leaves 0.12 mV input-referred, so the missing terms are a gain on vc between CS and the next stage and a memory of the conversion before. A block run of the fine MDAC alone over seven conversions with vc from a 300 ohm source gave the opposite sign for the gain on vc (+0.24 % of vc in vf) and made the agreement worse (1.19 mV at tt when replayed on the same stage record), so it was not kept: the term lies in how vc reaches CS and the next stage in the whole stage, not in the fine core. At ss_cold the transistors' error is −0.44 % of the residue, while the model's skew term has the opposite sign: the wakeup bench's coarse step falls at 10 mV/ns at the phi2ae edge, and the next stage takes vc 0.1 to 0.2 ns before CS, so the model puts the residue above its ideal value where the stage puts it below. A scratch copy of the gain bench (stage_core, levels ±150 mV, CS's plates and the phi2ae edge saved, commit 4901042) shows what happens in the stage. At ss_cold vc is still growing in magnitude at the phi2ae edge, at 9.8 mV/ns at +301 mV and 4.2 mV/ns at −301 mV, and the next stage holds 2.0 mV less than CS at +301 mV and 1.2 mV less in magnitude at −301 mV. That difference is the residue error, and the scratch run's gain error is −0.68 % (−0.045 % at tt, where the two holds differ by +0.51 and −0.18 mV). A second-order approach fitted to the scratch gain run's conversion to 0.3 V, which overshoots to 0.40 V at tt, left 59 to 88 mV rms, so that shape does not describe the coarse MDAC in the stage either, and it was not kept. So the coarse MDAC needs a block run in the stage's periodic steady state (several conversions with the bias cell and the sequencer's spacing) rather than one step from the operating point, and the residue row's miss at ss_cold comes from the vc skew of R1. Not fixed.
