@@ -191,8 +191,7 @@ module stage_model (
         fine_start = -1e9;
         if ($value$plusargs("stage_params=%s", path))
             read_parameters(path);
-        if ($value$plusargs("stage_seed=%d", seed))
-            ;
+        void'($value$plusargs("stage_seed=%d", seed));
         if ($test$plusargs("stage_noiseless"))
             noise_rms = 0.0;
     end
