@@ -767,14 +767,21 @@ proc model::run_sndr {} {
     set output [icarus sndr_bench [list +stage_params=[file join $dir stage_model.params] +stage_seed=$seed \
         +samples=$samples +frequency_mhz=$frequency +amplitude=0.76]]
     set values {}
+    set kept {}
     foreach line [split $output "\n"] {
         if {[regexp {^sample (\d+) (\S+) (\S+)$} $line -> index held value]} {
             lappend values $value
+            lappend kept $line
         }
     }
     if {[llength $values] != $samples} {
         error "the model gave [llength $values] samples of $samples"
     }
+
+    # Keep the record for the datasheet's spectrum
+    set channel [open [file join $dir samples.txt] w]
+    puts $channel [join $kept "\n"]
+    close $channel
     set fit [sndr $values $cycles]
     puts [format "model: %d samples, %d cycles at %.6f MHz, amplitude %.4f V, noise %.3f mV rms, seed %d" \
         $samples $cycles $frequency [dict get $fit amplitude] [expr {[dict get $parameters noise_rms] * 1e3}] $seed]
