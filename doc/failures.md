@@ -237,3 +237,24 @@ The sndr bench's block run (benches/model_sampling.sp, commit d07d737) ramps vc 
 ## Model agreement at tt and ss_cold
 
 The model bench (`signoff sim signoff/enkstage.toml model --corner C`, commit d07d737 at tt and ss_hot, b04af82 at ss_cold) met 0.3 mV at ss_hot with 0.189 mV and missed at tt with 0.546 mV and at ss_cold with 2.094 mV. The model's own residue errors stay within 0.11 mV at tt, while the transistors' reach −0.33 and +0.44 mV at ±0.78 V, with the sign of the input. Given the transistors' own vc, the fine output at tt differs from the fine path's equation (extracted ratios, loop gain, wakeup offset) by −0.06 to −0.80 mV for positive inputs and −0.24 to +1.0 mV for negative ones. A fit of that difference to an offset, a gain on vc and a share of the previous conversion's input (−0.9 mV per volt of vc and +0.6 mV per volt of the input before, in vf) leaves 0.12 mV input-referred, so the missing terms are a gain on vc between CS and the next stage and a memory of the conversion before. A block run of the fine MDAC alone over seven conversions with vc from a 300 ohm source gave the opposite sign for the gain on vc (+0.24 % of vc in vf) and made the agreement worse (1.19 mV at tt when replayed on the same stage record), so it was not kept: the term lies in how vc reaches CS and the next stage in the whole stage, not in the fine core. At ss_cold the transistors' error is −0.44 % of the residue, while the model's skew term has the opposite sign: the wakeup bench's coarse step falls at 10 mV/ns at the phi2ae edge, and the next stage takes vc 0.1 to 0.2 ns before CS, so the model puts the residue above its ideal value where the stage puts it below. A scratch copy of the gain bench (stage_core, levels ±150 mV, CS's plates and the phi2ae edge saved, commit 4901042) shows what happens in the stage. At ss_cold vc is still growing in magnitude at the phi2ae edge, at 9.8 mV/ns at +301 mV and 4.2 mV/ns at −301 mV, and the next stage holds 2.0 mV less than CS at +301 mV and 1.2 mV less in magnitude at −301 mV. That difference is the residue error, and the scratch run's gain error is −0.68 % (−0.045 % at tt, where the two holds differ by +0.51 and −0.18 mV). A second-order approach fitted to the scratch gain run's conversion to 0.3 V, which overshoots to 0.40 V at tt, left 59 to 88 mV rms, so that shape does not describe the coarse MDAC in the stage either, and it was not kept. So the coarse MDAC needs a block run in the stage's periodic steady state (several conversions with the bias cell and the sequencer's spacing) rather than one step from the operating point, and the residue row's miss at ss_cold comes from the vc skew of R1. Not fixed.
+
+## Matching the vc sampling lags of CS and the next stage
+
+The CS top-plate switches (SCRP, SCRN) were widened from 60 to 240 um so that CS's lag comes from its two boot switches rather than from a switch whose resistance follows vcmi_f. The next stage's top-plate switch was widened to match. A small deck holding only the two sampling networks (kit buffers on phi2ae, vc ramping through 300 mV) measured the difference of the held values at 9 mV/ns against 0 mV/ns, over the five corners and vcmi_f at 1.1 and 1.3 V. With the committed networks the next stage lagged CS by 198 ps at ss_cold, 52 ps at tt and 19 ps at ff_hot (vcmi_f at 1.25 V). With CS at 240 um and the next stage's 0.81 pF split into two halves of 0.405 pF, each behind its own boot switch with one shared 280 um top-plate switch, the difference stayed within -15 to +16 ps at every corner and both levels of vcmi_f.
+
+That split failed in the gain bench. `signoff sim signoff/enkstage.toml gain --samples 0` on the working tree read -0.44 %, -0.35 % and -0.31 % at ss_cold, tt and ff_hot, where the committed design reads -0.04 % at tt. The spread over the corners had fallen from 0.58 to 0.13 points, but every level moved by about 1 mV. Copies of the gain deck with other next stages, all at tt with CS at 240 um, showed that the shift follows the capacitance behind each boot switch rather than the lag:
+
+| Next stage vc network (per side) | Gain error at tt (%) |
+|---|---|
+| As committed: 0.81 pF, one boot switch, 60 um top switch | -0.007 |
+| 0.81 pF, one boot switch, 280 um top switch | +0.222 |
+| Two halves of 0.405 pF, 60 um top switch | -0.784 |
+| Two halves of 0.405 pF, 280 um top switch | -0.350 |
+| The same with a 16x top-switch inverter | -0.274 |
+| Two halves of 0.5 pF, 280 um top switch | -0.184 |
+| Two halves of 0.5 pF, 400 um top switch | -0.109 |
+| Two halves of 0.5 pF, 240 um top switch to vcmi_f (CS copied exactly) | -0.074 |
+
+The boot switch's channel charge lands on its bottom plate when it opens, and the held value moves by that charge over the capacitance behind the switch. CS carries 0.5 pF per boot switch, so the next stage must carry the same to see the same step. A real next stage already does, because its 0.5 pF pair, its 0.25 pF coarse MDAC and its comparators each sample through switches of their own (the wake-up bench loads the coarse opamp this way). The next stage now has that structure, with the pair behind one boot switch and its own top-plate switch, and the bench reads the pair. Its top-plate switch trades the slow corner against the fast one. At 200 um the gain bench read -0.032 % at ss_cold, -0.047 % at tt and +0.161 % at ff_hot, and at 160 um -0.131 % at ss_cold and +0.085 % at ff_hot, so 160 um was kept. The remaining spread of about 0.2 points has not been split into lag and charge injection.
+
+Widening SCRP and SCRN raised the fine_ratio figure of `signoff run signoff/fine_core.toml` from 0.034 % to 0.069 % (limit 0.1 %), and wakeup at ss_hot read 24.9 mV coarse and 36.0 mV fine against 24.6 and 35.4 mV recorded before. That wake-up comparison has not been repeated on the parent commit.
