@@ -258,3 +258,5 @@ That split failed in the gain bench. `signoff sim signoff/enkstage.toml gain --s
 The boot switch's channel charge lands on its bottom plate when it opens, and the held value moves by that charge over the capacitance behind the switch. CS carries 0.5 pF per boot switch, so the next stage must carry the same to see the same step. A real next stage already does, because its 0.5 pF pair, its 0.25 pF coarse MDAC and its comparators each sample through switches of their own (the wake-up bench loads the coarse opamp this way). The next stage now has that structure, with the pair behind one boot switch and its own top-plate switch, and the bench reads the pair. Its top-plate switch trades the slow corner against the fast one. At 200 um the gain bench read -0.032 % at ss_cold, -0.047 % at tt and +0.161 % at ff_hot, and at 160 um -0.131 % at ss_cold and +0.085 % at ff_hot, so 160 um was kept. The remaining spread of about 0.2 points has not been split into lag and charge injection.
 
 Widening SCRP and SCRN raised the fine_ratio figure of `signoff run signoff/fine_core.toml` from 0.034 % to 0.069 % (limit 0.1 %), and wakeup at ss_hot read 24.9 mV coarse and 36.0 mV fine against 24.6 and 35.4 mV recorded before. That wake-up comparison has not been repeated on the parent commit.
+
+The stage bench did not confirm the mend. `signoff sim signoff/enkstage.toml stage --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5` on commit 64de0b5 read residue_err_mv 0.80 at tt, 0.57 at ss_hot, 1.12 at ff_hot and 1.13 at ff_cold (0.39 mV at tt on commit 4ac8560), with no wrong levels and 1.33 mW at tt. At every corner the worst level is level 2 (52 mV, right after the two full-scale levels), followed by levels 14 and 10, so the error is not a plain gain error. Its cause has not been found.
