@@ -259,4 +259,4 @@ The boot switch's channel charge lands on its bottom plate when it opens, and th
 
 Widening SCRP and SCRN raised the fine_ratio figure of `signoff run signoff/fine_core.toml` from 0.034 % to 0.069 % (limit 0.1 %), and wakeup at ss_hot read 24.9 mV coarse and 36.0 mV fine against 24.6 and 35.4 mV recorded before. That wake-up comparison has not been repeated on the parent commit.
 
-The stage bench did not confirm the mend. `signoff sim signoff/enkstage.toml stage --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5` on commit 64de0b5 read residue_err_mv 0.80 at tt, 0.57 at ss_hot, 0.89 at ss_cold, 1.12 at ff_hot and 1.13 at ff_cold (0.39 mV at tt on commit 4ac8560, 1.40 mV at ss_cold and 1.16 mV at ff_hot on commit 3647427), with no wrong levels and 1.33 mW at tt. At every corner the worst level is level 2 (52 mV, right after the two full-scale levels), followed by levels 14 and 10, so the error is not a plain gain error. Its cause has not been found.
+The stage bench did not confirm the mend. `signoff sim signoff/enkstage.toml stage --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5` on commit 64de0b5 read residue_err_mv 0.80 at tt, 0.57 at ss_hot, 0.89 at ss_cold, 1.12 at ff_hot and 1.13 at ff_cold (0.39 mV at tt on commit 4ac8560, 1.40 mV at ss_cold and 1.16 mV at ff_hot on commit 3647427), with no wrong levels and 1.33 mW at tt. At tt, ss_hot and both fast corners the worst level is level 2 (52 mV, right after the two full-scale levels), and at ss_cold it is level 1 (-780 mV) and level 9 (-676 mV), so the error is not a plain gain error. Its cause has not been found.
