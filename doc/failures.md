@@ -240,6 +240,8 @@ The model bench (`signoff sim signoff/enkstage.toml model --corner C`, commit d0
 
 ## Matching the vc sampling lags of CS and the next stage
 
+This trial was not kept: the changes below were made on a side branch and left out of the product after the stage bench read worse at tt and ff_cold.
+
 The CS top-plate switches (SCRP, SCRN) were widened from 60 to 240 um so that CS's lag comes from its two boot switches rather than from a switch whose resistance follows vcmi_f. The next stage's top-plate switch was widened to match. A small deck holding only the two sampling networks (kit buffers on phi2ae, vc ramping through 300 mV) measured the difference of the held values at 9 mV/ns against 0 mV/ns, over the five corners and vcmi_f at 1.1 and 1.3 V. With the committed networks the next stage lagged CS by 198 ps at ss_cold, 52 ps at tt and 19 ps at ff_hot (vcmi_f at 1.25 V). With CS at 240 um and the next stage's 0.81 pF split into two halves of 0.405 pF, each behind its own boot switch with one shared 280 um top-plate switch, the difference stayed within -15 to +16 ps at every corner and both levels of vcmi_f.
 
 That split failed in the gain bench. `signoff sim signoff/enkstage.toml gain --samples 0` on the working tree read -0.44 %, -0.35 % and -0.31 % at ss_cold, tt and ff_hot, where the committed design reads -0.04 % at tt. The spread over the corners had fallen from 0.58 to 0.13 points, but every level moved by about 1 mV. Copies of the gain deck with other next stages, all at tt with CS at 240 um, showed that the shift follows the capacitance behind each boot switch rather than the lag:
@@ -259,4 +261,4 @@ The boot switch's channel charge lands on its bottom plate when it opens, and th
 
 Widening SCRP and SCRN raised the fine_ratio figure of `signoff run signoff/fine_core.toml` from 0.034 % to 0.069 % (limit 0.1 %), and wakeup at ss_hot read 24.9 mV coarse and 36.0 mV fine against 24.6 and 35.4 mV recorded before. That wake-up comparison has not been repeated on the parent commit.
 
-The stage bench did not confirm the mend. `signoff sim signoff/enkstage.toml stage --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5` on commit 64de0b5 read residue_err_mv 0.80 at tt, 0.57 at ss_hot, 0.89 at ss_cold, 1.12 at ff_hot and 1.13 at ff_cold (0.39 mV at tt on commit 4ac8560, 1.40 mV at ss_cold and 1.16 mV at ff_hot on commit 3647427), with no wrong levels and 1.33 mW at tt. At tt, ss_hot and both fast corners the worst level is level 2 (52 mV, right after the two full-scale levels), and at ss_cold it is level 1 (-780 mV) and level 9 (-676 mV), so the error is not a plain gain error. Its cause has not been found.
+The stage bench did not confirm the mend. `signoff sim signoff/enkstage.toml stage --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5` on the trial's tree (CS switches at 240 um and the split next stage, not kept in the product) read residue_err_mv 0.80 at tt, 0.57 at ss_hot, 0.89 at ss_cold, 1.12 at ff_hot and 1.13 at ff_cold (0.39 mV at tt on commit 4ac8560, 1.40 mV at ss_cold and 1.16 mV at ff_hot on commit 3647427), with no wrong levels and 1.33 mW at tt. At tt, ss_hot and both fast corners the worst level is level 2 (52 mV, right after the two full-scale levels), and at ss_cold it is level 1 (-780 mV) and level 9 (-676 mV), so the error is not a plain gain error. Its cause has not been found.
