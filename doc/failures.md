@@ -212,7 +212,7 @@ To raise the output common-mode loop's gain for wakeup_coarse at ss_hot, MC2N (8
 
 ## Sequencer: bias switches open after the next phase rises
 
-The unit-delay sequencer bench (`tclsh scripts/seq_bench.tcl`) on the sequencer of commit d6fcb7c printed 37 failures of the check that no opamp is enabled outside its half: en_c was still high when phi2b rose, and en_f when phi1 rose, once in every conversion. The enable of each opamp came one gap after its phase fell, and the next phase rose one gap after the same edge, so the bias switches opened one OR-gate delay after the next phase had started. The order was set by gate delays alone. A first fix made phi2b and phi2be wait for en_c to fall, and phi1 and phi1e for en_f. The stage bench at ss_cold on that sequencer (commit 0626044) converted every level with a residue error of 1.39 mV, as before, but its largest phase gap grew from 0.67 to 1.07 ns, over the 1 ns that the architecture allows there. The phases are now as they were, and each bias enable follows a tap between the two cells of its window's second gap instead of the phase, so it closes before the phase rises and opens one clkdlybuf4s15_1 delay before the next phase rises. The bench then prints no failure of the sequencer's own checks, and the stage bench on that sequencer (commit 0da4612) converted every level at ss_cold with a residue error of 1.36 mV and gaps of 0.58 to 0.67 ns, and at ff_cold with 0.59 mV and gaps of 0.33 to 0.39 ns.
+The unit-delay sequencer bench (`tclsh scripts/seq_bench.tcl`) on the sequencer of commit d6fcb7c printed 37 failures of the check that no opamp is enabled outside its half: en_c was still high when phi2b rose, and en_f when phi1 rose, once in every conversion. The enable of each opamp came one gap after its phase fell, and the next phase rose one gap after the same edge, so the bias switches opened one OR-gate delay after the next phase had started. The order was set by gate delays alone. A first fix made phi2b and phi2be wait for en_c to fall, and phi1 and phi1e for en_f. The stage bench at ss_cold on that sequencer (commit 0626044) converted every level with a residue error of 1.39 mV, as before, but its largest phase gap grew from 0.67 to 1.07 ns, over the 1 ns that the architecture allows there. The phases are now as they were, and each bias enable follows a tap between the two cells of its window's second gap instead of the phase, so it closes before the phase rises and opens one clkdlybuf4s15_1 delay before the next phase rises. The bench then prints no failure of the sequencer's own checks, and the stage bench on that sequencer (commit 0da4612) converted every level at ss_cold with a residue error of 1.36 mV and gaps of 0.58 to 0.67 ns, and at ff_cold with 0.59 mV and gaps of 0.33 to 0.39 ns. That tap made the enables early, which the next entry but one describes, and the enables now follow their phases again with a release cell of their own.
 
 ## Sequencer gaps at the kit's slow library corner
 
