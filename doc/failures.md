@@ -238,6 +238,17 @@ The sndr bench's block run (benches/model_sampling.sp, commit d07d737) ramps vc 
 
 The model bench (`signoff sim signoff/enkstage.toml model --corner C`, commit d07d737 at tt and ss_hot, b04af82 at ss_cold) met 0.3 mV at ss_hot with 0.189 mV and missed at tt with 0.546 mV and at ss_cold with 2.094 mV. The model's own residue errors stay within 0.11 mV at tt, while the transistors' reach −0.33 and +0.44 mV at ±0.78 V, with the sign of the input. Given the transistors' own vc, the fine output at tt differs from the fine path's equation (extracted ratios, loop gain, wakeup offset) by −0.06 to −0.80 mV for positive inputs and −0.24 to +1.0 mV for negative ones. A fit of that difference to an offset, a gain on vc and a share of the previous conversion's input (−0.9 mV per volt of vc and +0.6 mV per volt of the input before, in vf) leaves 0.12 mV input-referred, so the missing terms are a gain on vc between CS and the next stage and a memory of the conversion before. A block run of the fine MDAC alone over seven conversions with vc from a 300 ohm source gave the opposite sign for the gain on vc (+0.24 % of vc in vf) and made the agreement worse (1.19 mV at tt when replayed on the same stage record), so it was not kept: the term lies in how vc reaches CS and the next stage in the whole stage, not in the fine core. At ss_cold the transistors' error is −0.44 % of the residue, while the model's skew term has the opposite sign: the wakeup bench's coarse step falls at 10 mV/ns at the phi2ae edge, and the next stage takes vc 0.1 to 0.2 ns before CS, so the model puts the residue above its ideal value where the stage puts it below. A scratch copy of the gain bench (stage_core, levels ±150 mV, CS's plates and the phi2ae edge saved, commit 4901042) shows what happens in the stage. At ss_cold vc is still growing in magnitude at the phi2ae edge, at 9.8 mV/ns at +301 mV and 4.2 mV/ns at −301 mV, and the next stage holds 2.0 mV less than CS at +301 mV and 1.2 mV less in magnitude at −301 mV. That difference is the residue error, and the scratch run's gain error is −0.68 % (−0.045 % at tt, where the two holds differ by +0.51 and −0.18 mV). A second-order approach fitted to the scratch gain run's conversion to 0.3 V, which overshoots to 0.40 V at tt, left 59 to 88 mV rms, so that shape does not describe the coarse MDAC in the stage either, and it was not kept. So the coarse MDAC needs a block run in the stage's periodic steady state (several conversions with the bias cell and the sequencer's spacing) rather than one step from the operating point, and the residue row's miss at ss_cold comes from the vc skew of R1. Not fixed.
 
+Attempt 1 (on a side branch, not kept in the product). The coarse step and the vc skew were replaced by held values measured in a new block run, benches/model_coarse.sp: stage_core with bench phases as in the gain bench, loaded by the next stage, over 10 conversions at levels that are not the stage bench's own (8 measured after 2 warm-up levels). The vc that CS holds (CS plates minus CS top plate) and the vc that the next stage holds are read midway between the fall of phi2ae and the rise of phi2be, and each is fitted against the ideal vc as gain, cubic term, share of the previous conversion's ideal vc and offset. In the block run the difference between the two holds fits within 0.023 mV rms at tt and 0.16 mV rms at ss_cold. At tt the next stage holds 1.0 mV more than CS at vc = +0.64 V and 1.0 mV less at −0.64 V, and at ss_cold 2.4 mV less at +0.64 V and 1.7 mV more at −0.64 V. `signoff sim signoff/enkstage.toml model --corner C -j 1` gave an agreement of 1.024 mV at tt (1204 s CPU, of which 263 s in the coarse block run) and 0.669 mV at ss_cold (1334 s CPU, 290 s in the coarse block run). At ss_cold the model's error now has the sign of the transistors' (−1.37 against −0.70 mV at +0.78 V, +1.73 against +1.33 mV at −0.78 V), and the worst levels are the two at ±0.78 V, whose ideal vc (±0.76 V) lies beyond the block run's largest level, so the cubic term is extrapolated there. At tt the block run's hold difference has the opposite sign to the stage's error (model +0.74 mV, transistors −0.28 mV at +0.78 V), so stage_core with bench phases does not hold vc as the stage with its sequencer does at tt. Replaying the same records with the next stage's terms set to CS's own gives model errors within 0.1 mV at every level, which shows that the whole tt error of the transistors (−0.35 to +0.40 mV) lies in how CS and the next stage hold vc, or in the fine path, and not in the coarse gain. Not met.
+
+Attempt 2 (the same branch, not kept). The coarse block run's largest levels were moved from ±0.72 V to ±0.79 V, so that its ideal vc (±0.78 V) spans the stage bench's whole range and the cubic term is no longer extrapolated. The model bench's block runs were repeated on their own (`model::write_deck` and `model::simulate` on benches/model_coarse.sp with the header and cells of the attempt 1 run folders, 240 s CPU at tt and 243 s at ss_cold), and the model was replayed on the stage records of attempt 1, which the change does not touch. The agreement was 1.017 mV at tt and 0.708 mV at ss_cold. The levels at ±0.78 V now agree within 0.29 mV at ss_cold, but the levels at ±0.572 V to ±0.676 V differ by up to 0.71 mV, because the block run's coarse output at ss_cold is 4 to 5 mV further below its ideal value than the stage's (545.6 against 550.0 mV at vin = 0.676 V), and a cubic in the ideal vc leaves 2.8 mV rms of the held values. The stage's run_c rises 16.84 ns before phi2ae falls, while the bench phases give about 17.25 ns, so the two do not amplify over the same window either. Not met.
+
+Attempt 3 (the same branch, replay only, not kept). The memory term was dropped from both held values (gain, cubic term and offset only), on the block runs and stage records of attempt 2. The agreement was 1.062 mV at tt and 0.682 mV at ss_cold, so the memory term is not what the model lacks. Not met, and not kept.
+
+The three attempts show that a stage_core run with bench phases does not hold vc as the stage does: at tt its hold difference has the opposite sign to the stage's error, and at ss_cold its coarse output settles less far. The next step is a periodic coarse run driven by the sequencer's own phases and enables (or a copy of the stage deck that also saves CS's plates), so that the window from the clamp release to the phi2ae edge and the bias enables are those of the stage, with the CS and next-stage holds read as here.
+
+With the wider block run of attempt 2, `signoff sim signoff/enkstage.toml model --corner ss_hot -j 1` gave 0.336 mV (1307 s CPU), where the coarse-step model had met the row with 0.189 mV, so the held-value model also misses at ss_hot. The sndr bench on the same commit gave 60.34 dB at ss_hot (596 s CPU) and 59.35 dB at ss_cold (712 s CPU), and 37.92 dB at ss_hot with tests/faults/cs_unit_missing.patch applied to a copy (754 s CPU).
+
+
 ## Matching the vc sampling lags of CS and the next stage
 
 This trial was not kept: the changes below were made on a side branch and left out of the product after the stage bench read worse at tt and ff_cold.
