@@ -107,6 +107,12 @@ proc view {figure} {
         model - sndr { return "model" }
         seq_bench { return "synthesised netlist" }
         seq_flow { return "routed layout" }
+        threshold { return "schematic" }
+    }
+
+    # The coarse opamp's wake-up holds no part of the fine core
+    if {$figure eq "wakeup.cm_err_coarse_mv"} {
+        return "schematic"
     }
     return [expr {$extracted ? "extracted" : "schematic"}]
 }
