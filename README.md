@@ -17,28 +17,37 @@ enkstage is the 1.5-bit first stage of a 10-bit, 20 MS/s pipelined ADC in SKY130
 
 ## Results
 
-Every figure below comes from one run: the whole `.ci/run` of commit 3647427 in a fresh clone with an empty HOME on 2026-12-20, which ran `signoff run` on signoff/enkstage.toml over the five locked corners and on signoff/fine_core.toml. The fine core is drawn (doc/fine_core_layout.png), and every bench of that run simulated the netlist extracted from its layout, with the other blocks as schematics. The later commits change pending reasons and documents only. A row that is not met stands in signoff/pending with its figure.
+Every figure below comes from one run: the whole `.ci/run` of commit 4549e15 in a fresh clone with an empty HOME on 2026-12-20, which ran `signoff run` on signoff/enkstage.toml over the five locked corners and on signoff/fine_core.toml. The later commits change documents and pending reasons only. The fine core is drawn (doc/fine_core_layout.png), and every transistor bench of that run simulated the netlist extracted from its layout, with the other blocks as schematics. Model rows come from the real-number stage model with its parameters from block runs at the same corner. A row that is not met stands in signoff/pending with its figure.
 
-| Row | Limit | Result (extracted fine core) | Status |
-|---|---|---|---|
-| function_tt, levels of 16 not converted at tt | 0 | 0 | met |
-| function, every corner | 0 | 0 at every corner | met |
-| residue, input-referred | ≤ 0.78 mV | 0.44 mV tt, 0.22 mV ss_hot, 1.40 mV ss_cold, 1.16 mV ff_hot, 0.60 mV ff_cold | not met |
-| gain_error, mean ± 3σ over 30 samples at tt | ±0.1 % | mean −0.042 %, σ 0.023 %, so −0.110 % at 3σ | not met |
-| threshold, worst over corners and 10 samples each | ≤ 80 mV | 20.3 mV | met |
-| pm_coarse | ≥ 55° | 59.7° tt, 62.8° ss_hot, 57.5° ss_cold, 64.4° ff_hot, 55.8° ff_cold | met |
-| pm_fine | ≥ 55° | 91.7° (ff_hot) to 94.7° | met |
-| pm_cmfb_coarse | ≥ 45° | 49.0° (ff_cold) to 65.7° | met |
-| pm_cmfb_fine | ≥ 45° | 49.9° (ff_cold) to 56.1° | met |
-| power at 20 MS/s, tt | ≤ 2.0 mW | 1.29 mW | met |
-| wakeup_coarse, 3 ns after en | ≤ 10 mV | 24.6 mV ss_hot, 6.8 mV ss_cold | not met |
-| wakeup_fine, 3 ns after en | ≤ 10 mV | 35.4 mV ss_hot, 18.3 mV ss_cold (7.4 and 5.8 mV with the schematic core, `signoff sim signoff/enkstage.toml wakeup` on commit d766deb) | not met |
-| residue_30m (stretch), 30 MS/s at tt | ≤ 0.78 mV | 2.02 mV, 2 of 16 levels wrong | printed |
-| noise (stretch), estimate from .noise plus kT/C | ≤ 0.35 mV | 0.25 mV tt, 1.02 mV ss_hot, 0.17 mV ss_cold, 5.52 mV ff_hot, 0.19 mV ff_cold | printed |
+| Row | Limit | Result | View | Status |
+|---|---|---|---|---|
+| function_tt, levels of 16 not converted at tt | 0 | 0 | extracted core | met |
+| function, every corner | 0 | 0 at every corner | extracted core | met |
+| residue, input-referred | ≤ 0.78 mV | 0.40 mV tt, 0.25 mV ss_hot, 1.33 mV ss_cold, 1.07 mV ff_hot, 0.56 mV ff_cold | extracted core | not met |
+| gain_error, mean ± 3σ over 30 samples at tt | ±0.1 % | mean −0.033 %, σ 0.030 %, so −0.123 % at 3σ | extracted core | not met |
+| threshold, worst over corners and 10 samples each | ≤ 80 mV | 23.4 mV (ff_cold) | schematic | met |
+| pm_coarse | ≥ 55° | 59.7° tt, 62.8° ss_hot, 57.5° ss_cold, 64.4° ff_hot, 55.8° ff_cold | extracted core | met |
+| pm_fine | ≥ 55° | 91.7° (ff_hot) to 94.7° | extracted core | met |
+| pm_cmfb_coarse | ≥ 45° | 49.0° (ff_cold) to 65.7° | extracted core | met |
+| pm_cmfb_fine | ≥ 45° | 49.9° (ff_cold) to 56.1° | extracted core | met |
+| power at 20 MS/s, tt | ≤ 2.0 mW | 1.29 mW | extracted core | met |
+| wakeup_coarse, 3 ns after en | ≤ 10 mV | 24.9 mV ss_hot, 6.5 mV ss_cold | schematic | not met |
+| wakeup_fine, 3 ns after en | ≤ 10 mV | 35.4 mV ss_hot, 18.3 mV ss_cold | extracted core | not met |
+| model_agreement, model against transistors per level | ≤ 0.3 mV | 0.50 mV tt, 0.20 mV ss_hot, 2.12 mV ss_cold | model and extracted core | not met |
+| sndr, near Nyquist, 10-bit pipeline | ≥ 57 dB | 60.6 dB ss_hot, 61.0 dB ss_cold | model | met |
+| seq_bench, failed checks | 0 | 0 | synthesised netlist, unit delays | met |
+| seq_reset, outputs unknown after reset | 0 | 0 | synthesised netlist | met |
+| seq_route, route violations | 0 | 0 | routed layout | met |
+| seq_setup, worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 2.659 ns | routed layout | met |
+| seq_hold, worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.118 ns | routed layout | met |
+| residue_30m (stretch), 30 MS/s at tt | ≤ 0.78 mV | 2.06 mV | extracted core | printed |
+| noise (stretch), estimate from .noise plus kT/C | ≤ 0.35 mV | 0.25 mV tt, 1.02 mV ss_hot, 0.17 mV ss_cold, 5.52 mV ff_hot, 0.19 mV ff_cold | extracted core | printed |
 
-The drawn core (signoff/fine_core.toml) ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, and a stage gain error from its extracted capacitor ratios of +0.026 to +0.034 % over the five corners (limit ±0.1 %, the specification's gain-error row). Its area is 70,153 µm², most of it the 48-unit array with its ring of dummies. In that run signoff/enkstage.toml ended SIGNOFF FAIL for one reason only, a pending row for the function row, which every corner met; that row has since been removed, and every other failing row is in signoff/pending. The whole `.ci/run` took 3071 s on 8 cores.
+The drawn core (signoff/fine_core.toml) ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, its ratio row met, and its planted layout fault caught. Its area is 70,153 µm². signoff/enkstage.toml ended SIGNOFF OPEN, with every failing row in signoff/pending, and all three of its planted faults caught (the fine opamp's CMFB sense on one output by pm_fine, one CS unit missing by sndr, the clamps released before the bias switches close by seq_bench). The wake-up benches simulate the coarse opamp as a schematic and the fine one inside the extracted core.
 
-The smallest phase gap measured by the stage bench was 0.41 ns at tt, 0.32 ns at ff_cold and 0.56 ns at ss_cold. A stage offset of 3 to 7 mV input-referred appears in mismatch samples (see the design failures), which no row judges. The residue misses at ss_cold and ff_hot, where the coarse path leaves more than the fine path absorbs. Against the schematic core, the drawn core moves the stage gain by about −0.11 % at tt (the 30-sample mean above against +0.068 % for the nominal sample of the gain bench on the schematic, commit d766deb) and slows the fine opamp's wake-up, whose enable kick was balanced on the schematic. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress`, `make crossed` and the design failures are in doc/design_review.rst and doc/failures.md; `make limits`, `make corners` and `make mc` were not run on this commit.
+The whole `.ci/run` took 4393 s on this machine's 8 cores, while other runs of the same size shared them, and 14,322 s of CPU (user and system time of `/usr/bin/time -v bash .ci/run`). On a machine with 2 cores that is at least 119 minutes, at the 120-minute limit that CI allows, so the CPU time is still an open item (see CPU time in the design review).
+
+The smallest phase gap measured by the stage bench was 0.40 ns at tt, 0.32 ns at ff_cold and 0.55 ns at ss_cold, and the largest 0.71 ns at ss_cold. The residue misses at ss_cold and ff_hot. At ss_cold the coarse output still moves by about 9 mV/ns when phi2ae falls, and CS and the next stage, whose sampling time constants differ there, hold values of vc about 2 mV apart (see the design failures). A stage offset of 3 to 7 mV input-referred appears in mismatch samples, which no row judges. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress` are in doc/records; `make crossed` was run in an earlier session (doc/design_review.rst, Crossed corners); `make limits`, `make corners` and `make mc` were not run on this commit.
 
 ## Ports
 
