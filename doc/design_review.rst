@@ -474,7 +474,7 @@ Commit 4ac8560 gives each group of boot switches that share their input and thei
 The whole CI rehearsal of commit 4549e15
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``/usr/bin/time -v bash .ci/run`` in a fresh clone with an empty HOME, on this machine's 8 cores while up to ten other simulations shared them, took 4393 s of wall time and 14,204 s of user and 118 s of system time, 239 CPU-minutes in all, with every bench on the extracted fine core and the model's, sndr's and sequencer's benches included. On 2 cores that is at least 119 minutes, so CI is at the 120-minute limit there and over the 100-minute aim. The file times of the run folders give the wall time of each run under that load, about twice its CPU time. Run alone on an idle core afterwards, the gain bench's first mismatch sample took 134 s of CPU, so its 30 samples take about 67 CPU-minutes, and the block runs of the model bench at ss_cold took 25 s (stability), 9 s (threshold), 89 s (wakeup) and 68 s (sampling). The stage-length runs (five stage, one stage30 and the model bench's three) take about 110 CPU-minutes, the gain bench about 67, the model's and sndr's block runs with the planted CS fault about 40, and the rest about 20. Cutting a further 40 CPU-minutes is the open item.
+``/usr/bin/time -v bash .ci/run`` in a fresh clone with an empty HOME, on this machine's 8 cores while up to ten other simulations shared them, took 4393 s of wall time and 14,204 s of user and 118 s of system time, 239 CPU-minutes in all, with every bench on the extracted fine core and the model's, sndr's and sequencer's benches included. On 2 cores that is at least 119 minutes, so CI is at the 120-minute limit there and over the 100-minute aim. The file times of the run folders give the wall time of each run under that load, about twice its CPU time. Run alone on a nearly idle machine afterwards, the stage bench at tt took 925 s of CPU and the gain bench's first mismatch sample 134 s, so its 30 samples take about 67 CPU-minutes, and the block runs of the model bench at ss_cold took 25 s (stability), 9 s (threshold), 89 s (wakeup) and 68 s (sampling). The stage-length runs (five stage, one stage30 and the model bench's three) take about 110 CPU-minutes, the gain bench about 67, the model's and sndr's block runs with the planted CS fault about 40, and the rest about 20. Cutting a further 40 CPU-minutes is the open item.
 
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
