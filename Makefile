@@ -153,7 +153,7 @@ limits: build
 	done; wait
 	@set -o pipefail; for corner in $(LIMIT_CORNERS); do \
 	  echo "== stage from reset at $$corner"; \
-	  cat $(LIMITS)/$$corner/spec/limits/$$corner/post.log || { tail -n 5 $(LIMITS)/$$corner.log; exit 1; }; \
+	  cat $(LIMITS)/$$corner/spec/limits/$${corner}_trip_*/post.log || { tail -n 5 $(LIMITS)/$$corner.log; exit 1; }; \
 	done | tee $(LIMITS)/report.txt
 	@tclsh scripts/record.tcl limits $(LIMITS)/report.txt
 
