@@ -47,7 +47,7 @@ The drawn core (signoff/fine_core.toml) ended SIGNOFF PASS in the same run: zero
 
 The whole `.ci/run` took 4393 s on this machine's 8 cores, while other runs of the same size shared them, and 14,322 s of CPU (user and system time of `/usr/bin/time -v bash .ci/run`). On a machine with 2 cores that is at least 119 minutes, at the 120-minute limit that CI allows, so the CPU time is still an open item (see CPU time in the design review).
 
-The smallest phase gap measured by the stage bench was 0.40 ns at tt, 0.32 ns at ff_cold and 0.55 ns at ss_cold, and the largest 0.71 ns at ss_cold. The residue misses at ss_cold and ff_hot. At ss_cold the coarse output still moves by about 9 mV/ns when phi2ae falls, and CS and the next stage, whose sampling time constants differ there, hold values of vc about 2 mV apart (see the design failures). A stage offset of 3 to 7 mV input-referred appears in mismatch samples, which no row judges. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress` are in doc/records; `make crossed` was run in an earlier session (doc/design_review.rst, Crossed corners); `make limits`, `make corners` and `make mc` were not run on this commit.
+The smallest phase gap measured by the stage bench was 0.40 ns at tt, 0.32 ns at ff_cold and 0.55 ns at ss_cold, and the largest 0.71 ns at ss_cold. The residue misses at ss_cold and ff_hot. At ss_cold the coarse output still moves by about 9 mV/ns when phi2ae falls, and CS and the next stage, whose sampling time constants differ there, hold values of vc about 2 mV apart (see the design failures). A stage offset of 3 to 7 mV input-referred appears in mismatch samples, which no row judges. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress`, `make limits` and `make mc`, run after the rehearsal on the same circuit, are in doc/records and in the datasheet. From reset, every conversion in range meets 0.78 mV from the first conversion on at ff_cold and from the second at ss_hot, but only from the 17th (of 18) at ss_cold and the 14th at ff_hot, where full-scale levels miss as they do in the stage bench. `make crossed` was run in an earlier session (doc/design_review.rst, Crossed corners), and `make corners` is the stage bench at the five corners of the rehearsal above.
 
 ## Ports
 
