@@ -163,6 +163,8 @@ With the tail at 0.23 V, the wakeup bench read 10.3 mV at ss_cold (limit 10 mV) 
 
 `make mc SAMPLES=2 JOBS=1` on commit fa228a9 ran the stage at tt with mismatch. Both samples missed all 16 levels (residue_err_mv = 4.94 with seed 1 and 5.34 with seed 2), while the run without mismatch converted every level (0.55 mV). In both samples the residue sits above its ideal value on every level, by 2.4 to 3.2 mV on the first level and by 4.5 to 5.4 mV from the fourth level on, so it is a slowly settling offset and not a gain error. The same sign in both samples points at something common to the mismatch runs rather than a random offset. The cause has not been found yet, and no fix has been made. The residue post-processor counts such an offset as missed levels.
 
+`make mc SAMPLES=10 JOBS=6`, run after the CI rehearsal of commit 4549e15 on the same circuit (doc/records/mc.md), repeats this over ten samples. Each sample's residue sits off its ideal value by a nearly constant amount on every level, input-referred from -7.1 mV to +6.3 mV (seven samples below, three above), while the nominal run meets 0.78 mV. With both signs it is a random offset, not a shifted mean. Its size fits the fine opamp's input offset, which the fine path passes to its output with a gain of about 3 and no cancellation, so it is an offset of the whole stage rather than a residue error that varies with the level. No row judges it, and no fix has been made.
+
 ## Fine core: a clock wired beside one half of each pair
 
 In the whole CI rehearsal of the first drawn core, every level at every corner missed, with the fine output about 5 mV off in the same direction at each level (tt stage bench: residue_err_mv 2.71, wrong_levels 16). The extraction showed 3.0 fF from the opamp's tail enable en to sum_p against 0.24 fF to sum_n, and 3.3 fF from en to vfp against 0.25 fF to vfn. The rows ordered their tracks with the p half of each pair at one end and the n half at the other, so the p half sat beside the enable's track over the whole row. Each pair's two tracks now run side by side between grounded tracks, nearest the row, and the en couplings to sum_p and sum_n are 0.16 fF each. The gain bench at tt (nominal sample, extracted core) then read residue errors of 0.01 and 0.12 mV at ±150 mV, against 2.40 and 2.26 mV before.
