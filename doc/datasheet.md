@@ -141,11 +141,31 @@ failures included, and the datasheet shows the last one.
 
 ### Stage from reset at the extreme corners (make limits)
 
-The run has not been recorded.
+Recorded by `make limits` on commit 2a2a606, 2026-12-20 18:23 UTC.
+
+| Corner | First conversion within 0.78 mV | Recovery error (mV) | Error once settled (mV) | Over-range conversions |
+|---|---|---|---|---|
+| ss_hot | 2 | 0.30379 | 0.34062 | 2 |
+| ss_cold | 17 | 0.04217 | 0.64634 | 2 |
+| ff_hot | 14 | 0.74535 | 0.50921 | 2 |
+| ff_cold | 1 | 0.57204 | 0.63414 | 2 |
 
 ### Stage over mismatch samples (make mc)
 
-The run has not been recorded.
+Recorded by `make mc` on commit d7e725b, 2026-12-20 18:42 UTC.
+
+| Sample | Residue error (mV) | Levels not converted | Power (mW) | Smallest phase gap (ns) |
+|---|---|---|---|---|
+| tt_sample_1 | 4.18457 | 16 | 1.25091 | 0.3899 |
+| tt_sample_10 | 3.36897 | 16 | 1.28722 | 0.4064 |
+| tt_sample_2 | 4.16534 | 16 | 1.29284 | 0.3891 |
+| tt_sample_3 | 4.68230 | 16 | 1.27778 | 0.3953 |
+| tt_sample_4 | 4.55547 | 16 | 1.17414 | 0.4030 |
+| tt_sample_5 | 2.94001 | 15 | 1.23570 | 0.4024 |
+| tt_sample_6 | 1.64551 | 2 | 1.20581 | 0.3914 |
+| tt_sample_7 | 6.34515 | 16 | 1.27307 | 0.3971 |
+| tt_sample_8 | 7.15046 | 16 | 1.22277 | 0.4058 |
+| tt_sample_9 | 1.64883 | 1 | 1.18316 | 0.3988 |
 
 ### Boot switch device voltages (make stress)
 
