@@ -89,7 +89,7 @@ C {lab_pin.sym} 740 530 0 1 {name=l33 lab=gate}
 C {lab_pin.sym} 700 560 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 740 590 0 1 {name=l35 lab=gate_low}
 C {lab_pin.sym} 740 560 0 1 {name=l36 lab=vss}
-T {cascode, Vds < 1.89 V} 770 605 0 0 0.2 0.2 {}
+T {cascode for M10, Vds over 1.89 V at ff (make stress)} 770 605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 560 0 0 {name=M10 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1100 530 0 1 {name=l37 lab=gate_low}
 C {lab_pin.sym} 1060 560 0 0 {name=l38 lab=off}
 C {lab_pin.sym} 1100 590 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1100 560 0 1 {name=l40 lab=vss}
-T {turn-off 0.2 ns at ss_cold} 1130 605 0 0 0.2 0.2 {}
+T {scaled with the gate load, turn-off not timed} 1130 605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 560 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
