@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l1 lab=in}
 C {lab_pin.sym} -20 300 0 0 {name=l2 lab=gate}
 C {lab_pin.sym} 20 330 0 1 {name=l3 lab=out1}
 C {lab_pin.sym} 20 300 0 1 {name=l4 lab=vss}
-T {Ron < 80 ohm at ss_hot} 50 345 0 0 0.2 0.2 {}
+T {as in boot_switch, at the same boost ratio} 50 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=M2 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
