@@ -25,5 +25,8 @@ enkstage stage from reset, full scale, over range and trip points, 20 MS/s
 .param l15 = -0.6
 .param l16 = 0.15
 .param l17 = -0.15
+.param l18 = -0.15
+.param l19 = -0.15
+.param conversions = 18
 .include "$ROOT/benches/stage_common.sp"
 .end

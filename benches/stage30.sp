@@ -19,5 +19,8 @@ enkstage stage bench, 30 MS/s
 .param l15 = -0.572
 .param l16 = 0.364
 .param l17 = -0.364
+.param l18 = -0.364
+.param l19 = -0.364
+.param conversions = 18
 .include "$ROOT/benches/stage_common.sp"
 .end

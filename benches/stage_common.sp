@@ -15,7 +15,7 @@
 .param trelease = {tclock + 1.5 * tck}
 .param tfirst = {tclock + 2 * tck}
 .param tchange = {1.5 * tck}
-.param tstop = {tfirst + 18 * tconv + 1.2 * tck}
+.param tstop = {tfirst + conversions * tconv + 1.2 * tck}
 
 * supplies ramped from zero
 vdda vdda 0 pwl(0 0 20n {vdd})
@@ -43,7 +43,8 @@ vref_next_source vref_next_source 0 {0.575 * vdd}
 rref_next vref_next_source vref_next 10
 cref_next vref_next 0 200p
 
-* input levels l0 to l17 come from the deck that includes this body
+* input levels l0 to l19 and their count come from the deck that includes this body
+* Changes after the last conversion fall beyond the stop time, so a deck of 18 never applies l18 and l19.
 .param tr = 1n
 .param t1 = {tfirst + 0 * tconv + tchange}
 .param t2 = {tfirst + 1 * tconv + tchange}
@@ -62,11 +63,15 @@ cref_next vref_next 0 200p
 .param t15 = {tfirst + 14 * tconv + tchange}
 .param t16 = {tfirst + 15 * tconv + tchange}
 .param t17 = {tfirst + 16 * tconv + tchange}
-vinput input_diff 0 pwl(0 {l0} {t1} {l0} {t1 + tr} {l1} {t2} {l1} {t2 + tr} {l2} {t3} {l2} {t3 + tr} {l3}
-+ {t4} {l3} {t4 + tr} {l4} {t5} {l4} {t5 + tr} {l5} {t6} {l5} {t6 + tr} {l6} {t7} {l6} {t7 + tr} {l7}
-+ {t8} {l7} {t8 + tr} {l8} {t9} {l8} {t9 + tr} {l9} {t10} {l9} {t10 + tr} {l10} {t11} {l10} {t11 + tr} {l11}
-+ {t12} {l11} {t12 + tr} {l12} {t13} {l12} {t13 + tr} {l13} {t14} {l13} {t14 + tr} {l14} {t15} {l14} {t15 + tr} {l15}
-+ {t16} {l15} {t16 + tr} {l16} {t17} {l16} {t17 + tr} {l17})
+.param t18 = {conversions > 18 ? tfirst + 17 * tconv + tchange : tstop + 1 * tconv}
+.param t19 = {conversions > 19 ? tfirst + 18 * tconv + tchange : tstop + 2 * tconv}
+vinput input_diff 0 pwl(0 {l0} {t1} {l0} {t1 + tr} {l1} {t2} {l1} {t2 + tr} {l2}
++ {t3} {l2} {t3 + tr} {l3} {t4} {l3} {t4 + tr} {l4} {t5} {l4} {t5 + tr} {l5}
++ {t6} {l5} {t6 + tr} {l6} {t7} {l6} {t7 + tr} {l7} {t8} {l7} {t8 + tr} {l8}
++ {t9} {l8} {t9 + tr} {l9} {t10} {l9} {t10 + tr} {l10} {t11} {l10} {t11 + tr} {l11}
++ {t12} {l11} {t12 + tr} {l12} {t13} {l12} {t13 + tr} {l13} {t14} {l13} {t14 + tr} {l14}
++ {t15} {l14} {t15 + tr} {l15} {t16} {l15} {t16 + tr} {l16} {t17} {l16} {t17 + tr} {l17}
++ {t18} {l17} {t18 + tr} {l18} {t19} {l18} {t19 + tr} {l19})
 
 * Split the level around vcm; the 50 ohm resistors are the source impedance
 einput_p vinp_source vcm_source input_diff 0 0.5
