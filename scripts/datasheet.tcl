@@ -316,12 +316,18 @@ append text [table {Port Direction Function} {
     {{vdda, vddd, vss} supply {Analog supply, logic and switch-driver supply, ground}}
 }]
 append text "\n"
+append text "Every residue and function figure is taken with the next stage of benches/next_stage.sp, with the top\n"
+append text "plates of its vc and vf capacitors (its vref port) at 0.575·vdd. The residue moves with that level and\n"
+append text "with the next stage's vc sampling network, because the fine path removes vc as CS holds it, so a next\n"
+append text "stage must sample vc through the same network at the same level. With those top plates on vcm the\n"
+append text "stage fails the residue row at tt.\n\n"
 
 append text "## Specification\n\n"
 append text "Every row of the specification is listed with its limit and the worst figure of the run, at the\n"
 append text "corner where it was found. The view says what was simulated: extracted rows simulate the netlist\n"
 append text "extracted from the drawn fine core with every other block as a schematic, and model rows the\n"
-append text "real-number stage model. Stretch rows are printed and gate nothing. The run ended $verdict.\n\n"
+append text "real-number stage model. The residue and function rows load the stage with the next stage described\n"
+append text "under Ports. Stretch rows are printed and gate nothing. The run ended $verdict.\n\n"
 append text [table {Row Description Limit Figure Corner View Status} $spec_rows]
 append text "\n"
 if {[llength $open_rows]} {

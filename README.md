@@ -17,7 +17,7 @@ enkstage is the 1.5-bit first stage of a 10-bit, 20 MS/s pipelined ADC in SKY130
 
 ## Results
 
-Every figure below comes from one run: the whole `.ci/run` of commit 4549e15 in a fresh clone with an empty HOME on 2026-12-20, which ran `signoff run` on signoff/enkstage.toml over the five locked corners and on signoff/fine_core.toml. The later commits change documents, pending reasons, the datasheet generator's view labels, the report step of `make limits` and the records of the long runs, none of which changes what CI simulates or judges. The fine core is drawn (doc/fine_core_layout.png), and every transistor bench of that run simulated the netlist extracted from its layout, with the other blocks as schematics. Model rows come from the real-number stage model with its parameters from block runs at the same corner. A row that is not met stands in signoff/pending with its figure.
+Every figure below comes from one run: the whole `.ci/run` of commit 4549e15 in a fresh clone with an empty HOME on 2026-12-20, which ran `signoff run` on signoff/enkstage.toml over the five locked corners and on signoff/fine_core.toml. The later commits change documents, pending reasons, the datasheet generator's view labels, the report step of `make limits` and the records of the long runs, none of which changes what CI simulates or judges. The fine core is drawn (doc/fine_core_layout.png), and every transistor bench of that run simulated the netlist extracted from its layout, with the other blocks as schematics. Every residue and function figure loads the stage with the next stage described under Ports, its top plates at 0.575·vdd. Model rows come from the real-number stage model with its parameters from block runs at the same corner. A row that is not met stands in signoff/pending with its figure.
 
 | Row | Limit | Result | View | Status |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below comes from one run: the whole `.ci/run` of commit 4549e15 in 
 | pm_cmfb_coarse | ≥ 45° | 49.0° (ff_cold) to 65.7° | extracted core | met |
 | pm_cmfb_fine | ≥ 45° | 49.9° (ff_cold) to 56.1° | extracted core | met |
 | power at 20 MS/s, tt | ≤ 2.0 mW | 1.29 mW | extracted core | met |
-| wakeup_coarse, 3 ns after en | ≤ 10 mV | 24.9 mV ss_hot, 6.5 mV ss_cold | schematic | not met |
+| wakeup_coarse, 3 ns after en | ≤ 10 mV | 24.9 mV ss_hot; 6.5 mV at ss_cold in the wake-up bench, from rest | schematic | not met |
 | wakeup_fine, 3 ns after en | ≤ 10 mV | 35.4 mV ss_hot, 18.3 mV ss_cold | extracted core | not met |
 | model_agreement, model against transistors per level | ≤ 0.3 mV | 0.50 mV tt, 0.20 mV ss_hot, 2.12 mV ss_cold | model and extracted core | not met |
 | sndr, near Nyquist, 10-bit pipeline | ≥ 57 dB | 60.6 dB ss_hot, 61.0 dB ss_cold | model | met |
@@ -61,6 +61,8 @@ The smallest phase gap measured by the stage bench was 0.40 ns at tt, 0.32 ns at
 | clk4, rst_n | in | Clock at four times the conversion rate, reset (active low) |
 | vrefp, vrefn, vcm, ibias | in | 1.3 V, 0.5 V, 0.9 V and 10 µA |
 | vdda, vddd, vss | supply | Analog supply, logic and switch-driver supply, ground |
+
+Every residue and function figure is taken with the next stage of benches/next_stage.sp, with the top plates of its vc and vf capacitors (its vref port) at 0.575·vdd. The residue moves with that level and with the next stage's vc sampling network, because the fine path removes vc as CS holds it, so a next stage must sample vc through the same network at the same level. With those top plates on vcm the stage fails the residue row at tt.
 
 ## Using it
 
