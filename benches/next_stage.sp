@@ -2,10 +2,10 @@
 
 * Both switches of each capacitor open on phi2ae or phi2be. The top plates go
 * through the same lvt switch and inverter as CS's top plate in fine_core, which
-* open before the input boot switches, so the two samples of vc are taken within
-* picoseconds of each other. The held value is bottom minus top.
-* vref is the top-plate level, 0.575*vdd in every bench. With vref on vcm (0.9 V) the lvt
-* top-plate switches sample vc differently from CS, and the stage misses the residue limit at tt.
+* open before the input boot switches. The held value is bottom minus top.
+* vref is the top-plate level, 0.575*vdd in every bench. The switches' lag follows it: CS's
+* top plates sit at vcmi_f, 0.1 V higher at ss_cold, where CS samples vc about 0.2 ns later,
+* and with vref on vcm (0.9 V) the stage misses the residue limit at tt.
 .subckt next_stage vcp vcn vfp vfn phi2ae phi2be vref vdd vss
 + vc_bottom_p vc_top_p vc_bottom_n vc_top_n vf_bottom_p vf_top_p vf_bottom_n vf_top_n
 

@@ -117,6 +117,11 @@ The plan was reviewed before design work by reading it against the specification
      - Hides or invents the noise figure
      - Each closed boot switch is its pass device with the gate at vdd + 0.9 V, as in the stability bench. The sampled input is a source in series with each C1F and C2F plate, and the bench prints the closed-loop gain from it.
      - Noise bench at every corner, with ``noise_gain_from_input`` (must be 2).
+   * - F1
+     - Full scale in the 17th and 18th conversions misses 1 LSB at ss_cold (1.83 mV).
+     - Blocks function at ss_cold
+     - None kept. Three attempts are in the design failures.
+     - stage_fullscale bench, rows function_fullscale and residue_fullscale.
 
 Simulator tolerance
 -------------------

@@ -38,10 +38,11 @@ foreach path [list $run/report.json $run/spec/table.md $run/spec/values.csv] {
 }
 puts "datasheet: reading $run"
 
-# Rows of the specification: name, figure and description from the locked limits
+# Rows of the specification: name, figure and description from the locked limits, then the
+# project's own rows in its configuration
 set rows {}
 set row ""
-foreach line [split [slurp signoff/enkstage.limits.toml] "\n"] {
+foreach line [split "[slurp signoff/enkstage.limits.toml]\n[slurp signoff/enkstage.toml]" "\n"] {
     if {[string trim $line] eq "\[\[spec\]\]"} {
         if {$row ne ""} { lappend rows $row }
         set row [dict create stretch 0]
@@ -330,6 +331,13 @@ append text "real-number stage model. The residue and function rows load the sta
 append text "under Ports. Stretch rows are printed and gate nothing. The run ended $verdict.\n\n"
 append text [table {Row Description Limit Figure Corner View Status} $spec_rows]
 append text "\n"
+foreach row $spec_rows {
+    lassign $row name - - figure where - status
+    if {$name eq "function_fullscale" && [string match missed* $status]} {
+        append text "The stage fails the function row at ss_cold near full scale: with ±790 mV after sixteen\n"
+        append text "other conversions (the stage_fullscale bench), $figure of 16 levels miss 1 LSB at $where.\n\n"
+    }
+}
 if {[llength $open_rows]} {
     append text "Rows on the pending list, with the reason given there:\n\n"
     append text [table {Row Reason} $open_rows]

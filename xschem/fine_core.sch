@@ -46,7 +46,7 @@ C {lab_pin.sym} 100 40 0 0 {name=l11 lab=vdda}
 C {lab_pin.sym} 100 60 0 0 {name=l12 lab=vss}
 T {sum_p drives inn, so vfp is inverting} 60 100 0 0 0.2 0.2 {}
 T {Summing-node switches} 0 180 0 0 0.4 0.4 {}
-T {The reset and connect switches share one n-well tied to vcmi_f, not vdda. Without body effect they keep 0.48 V of overdrive at ss_cold. The CS top-plate switches keep their bulk on vdda, so that they open as the next stage's top-plate switches do.} 0 220 0 0 0.2 0.2 {}
+T {The reset and connect switches share one n-well tied to vcmi_f, not vdda. Without body effect they keep 0.48 V of overdrive at ss_cold. The CS top-plate switches keep their bulk on vdda, as the next stage's top-plate switches do. Their source is vcmi_f, 0.1 V above the next stage's level at ss_cold, where CS samples vc about 0.2 ns after the next stage.} 0 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=SRP L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

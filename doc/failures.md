@@ -275,3 +275,17 @@ The boot switch's channel charge lands on its bottom plate when it opens, and th
 Widening SCRP and SCRN raised the fine_ratio figure of `signoff run signoff/fine_core.toml` from 0.034 % to 0.069 % (limit 0.1 %), and wakeup at ss_hot read 24.9 mV coarse and 36.0 mV fine against 24.6 and 35.4 mV recorded before. That wake-up comparison has not been repeated on the parent commit.
 
 The stage bench did not confirm the mend. `signoff sim signoff/enkstage.toml stage --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5` on the trial's tree (CS switches at 240 um and the split next stage, not kept in the product) read residue_err_mv 0.80 at tt, 0.57 at ss_hot, 0.89 at ss_cold, 1.12 at ff_hot and 1.13 at ff_cold (0.39 mV at tt on commit 4ac8560, 1.40 mV at ss_cold and 1.16 mV at ff_hot on commit 3647427), with no wrong levels and 1.33 mW at tt. At tt, ss_hot and both fast corners the worst level is level 2 (52 mV, right after the two full-scale levels), and at ss_cold it is level 1 (-780 mV) and level 9 (-676 mV), so the error is not a plain gain error. Its cause has not been found.
+
+## Full scale late in the sequence at ss_cold
+
+The stage_fullscale bench converts twenty levels from reset and returns to ±790 mV in the 17th and 18th conversions. On commit 0625d3b, `signoff sim signoff/enkstage.toml stage_fullscale --corner ss_cold` read −1.77 and +1.83 mV there against 1 LSB (1.5625 mV), so two levels were not converted, where the stage bench's ±780 mV in its 3rd and 4th conversions read 1.33 mV. A copy of that deck that also saves vcp, vcn and CS's plates splits the error at +790 mV, output-referred: the next stage holds 1.6 mV less of vc than CS does 0.6 ns after phi2ae falls, and vf falls 1.9 mV short of 2·Vin − D·Vref less the vc that CS holds. The second part is about −0.24 % of the residue at every level, so the fine path carries a gain error of its own. vc overshoots to 912 mV, rings with a period of 12 to 15 ns and still moves 8 mV/ns at the phi2ae edge. The same copy shows why the position in the sequence matters: vcmi_f, which sets CS's top-plate level, starts the first conversion at 0.75 V and reaches its periodic value of 1.08 V only after about 400 ns, so the stage bench's early full-scale levels are sampled with CS's top plates nearer the next stage's level.
+
+A ramp through both sampling networks (a copy of benches/model_sampling.sp with four conversions, vc ramping at 30 mV/ns through zero at each phi2ae edge) gave the next stage's sampling instant less CS's as −39, −12, −204, +39 and −20 ps at tt, ss_hot, ss_cold, ff_hot and ff_cold. CS's top plates reset to vcmi_f and the next stage's to 0.575·vdd, which the bias cell's operating point puts 105 mV apart at ss_cold (1.088 against 0.983 V) and 158 mV apart the other way at ff_hot. With the next stage's top plates moved to vcmi_f in that copy, the skew at ss_cold fell to −76 ps, so the level difference causes most of it: at ss_cold the lvt top-plate switches conduct close to their threshold, and their lag follows the level steeply. Narrowing or widening CS's top-plate switches at vcmi_f cannot match over the corners (at 36 µm the skew was −100 ps at ss_cold and +162 ps at ss_hot).
+
+Attempt 1, not kept. CS's top plates reset to vcmi_c, which the bias cell holds at 0.575·vdda like the next stage's top plates, through a new fine_core port, drawn and netlisted at 60 µm, where `signoff run signoff/fine_core.toml` still passed. In the ramp copy the skew became +36, +38, +95, +3 and +25 ps with the top-plate switches at 60 µm and −2, −16, +26, −19 and −1 ps at 72 µm. Scratch copies of the stage run folders of commit 0625d3b, with the extracted core's netlist edited the same way, read at 60, 66 and 72 µm: stage_fullscale at ss_cold 1.35, 1.45 and 1.55 mV with no level missed, stage at ff_hot 1.30, 1.27 and 1.21 mV against 1.07 mV, at ff_cold 0.54 mV (60 µm) and 0.58 mV (72 µm) against 0.56 mV, and at tt 0.40 mV (60 µm) against 0.40 mV. The ff_hot errors moved by an offset of about −0.2 mV input-referred at every width, so the ff_hot residue, a listed miss, grew by more than a tenth. At ff_hot vcmi_c sits 158 mV above vcmi_f, so CS's top plates lift the fine summing node's common mode by about 50 mV when they join it in phi2b, and the fine_headroom deck (schematic) lost 40 mV of the input pair's margin over Vdsat there (103 to 61 mV). In the gain bench at ff_hot the offset stayed with vcmi_f forced by an ideal source, so it does not come from charge pumped into vcmi_f.
+
+Attempt 2, not kept. The coarse opamp's large-signal response was taken apart in a step deck (the gain bench at ±790 mV, on commit 2b1eb99, whose circuit is the same). Four causes act together at ss_cold: en_c reaches the footer switch MS2 through a buf_2 and ramps over 1.5 ns, so the bias switches close after run has released the clamps; the output common mode then dips to 734 mV and the output CMFB cuts A1's tail to 40 to 100 µA for about 5 ns; vxref, restored through MXR at 10 µA into 2 pF, is still 35 mV high when run rises, so A3 starts weak; and the A2 path's zero sits near 0.6 of the crossover, so a 40 mV step from the operating point overshoots by 22 % while xn and xp wind up to 0.99 and 0.43 V. Twice the A2 current took pm_coarse to 54.2 deg at ss_cold and the x common-mode loop to 18 deg, and an ideal clamp of x to ±60 mV still left 3.6 mV/ns at phi2ae. The best buildable change, a local inverter driving MS2 and the vxref reference at 30 µA, halved the slope at phi2ae (6.0 and −4.3 mV/ns at ss_cold) and raised pm_coarse to 58.4 deg or more, but the stage read 1.28 mV at ss_cold and 0.58 mV at tt (0.40 mV before), and wakeup_coarse rose to 41.0 mV at ss_hot against 24.9 mV, because vxref fell 27 mV and A3 outgrew the output CMFB's range.
+
+Attempt 3, not kept. Attempt 1 at 60 µm with the CS connect switches' bulk moved from vcmi_f to vdda, because at ff_hot CS's top plates at vcmi_c forward-bias those switches' junctions into the vcmi_f well by 0.16 V at 125 °C. The same scratch copies read 1.28 mV at ff_hot and 1.31 mV for stage_fullscale at ss_cold, so the junctions are not the cause of the offset, and the ff_hot residue still grew by more than a tenth.
+
+The stage therefore still misses the function_fullscale row at ss_cold. Matching the top-plate levels is the mend that the ramp runs support, and it needs the fine path to take CS's top plates at vcmi_c without the common-mode step that costs the offset at ff_hot.
