@@ -481,6 +481,11 @@ The whole CI rehearsal of commit 4549e15
 
 ``/usr/bin/time -v bash .ci/run`` in a fresh clone with an empty HOME, on this machine's 8 cores while up to ten other simulations shared them, took 4393 s of wall time and 14,204 s of user and 118 s of system time, 239 CPU-minutes in all, with every bench on the extracted fine core and the model's, sndr's and sequencer's benches included. On 2 cores that is at least 119 minutes, so CI is at the 120-minute limit there and over the 100-minute aim. The file times of the run folders give the wall time of each run under that load, about twice its CPU time. Run alone on a nearly idle machine afterwards, the stage bench at tt took 925 s of CPU and the gain bench's first mismatch sample 134 s, so its 30 samples take about 67 CPU-minutes, and the block runs of the model bench at ss_cold took 25 s (stability), 9 s (threshold), 89 s (wakeup) and 68 s (sampling). The stage-length runs (five stage, one stage30 and the model bench's three) take about 110 CPU-minutes, the gain bench about 67, the model's and sndr's block runs with the planted CS fault about 40, and the rest about 20. Cutting a further 40 CPU-minutes is the open item.
 
+The whole CI run of commit d14463c
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``/usr/bin/time -v bash .ci/run`` in a fresh clone with an empty HOME, with no other work on this machine's 8 cores, took 3336 s of wall time and 19,046 s of user and 137 s of system time, 320 CPU-minutes, with the stage_fullscale bench added at ss_cold. On 2 cores that is at least 160 minutes, over the 120-minute limit. The file times of the run folders give each run's wall time, which here is close to its CPU time: the model bench 1241 to 1363 s a corner, stage_fullscale 1236 s, the stage bench 869 to 1096 s, stage30 945 s, sndr 516 and 624 s, and about 160 s a gain sample. The stage at tt took 978 s, near the 925 s it took alone after the rehearsal of commit 4549e15, so the 239 CPU-minutes that the same command measured for that rehearsal look low, and the CPU time of CI is further from its limit than recorded there. Cutting it is still open.
+
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
 

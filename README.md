@@ -17,12 +17,14 @@ enkstage is the 1.5-bit first stage of a 10-bit, 20 MS/s pipelined ADC in SKY130
 
 ## Results
 
-Every figure below comes from one run: the whole `.ci/run` of commit 4549e15 in a fresh clone with an empty HOME on 2026-12-20, which ran `signoff run` on signoff/enkstage.toml over the five locked corners and on signoff/fine_core.toml. The later commits change documents, pending reasons, the datasheet generator's view labels, the report step of `make limits` and the records of the long runs, none of which changes what CI simulates or judges. The fine core is drawn (doc/fine_core_layout.png), and every transistor bench of that run simulated the netlist extracted from its layout, with the other blocks as schematics. Every residue and function figure loads the stage with the next stage described under Ports, its top plates at 0.575·vdd. Model rows come from the real-number stage model with its parameters from block runs at the same corner. A row that is not met stands in signoff/pending with its figure.
+Every figure below comes from one run: the whole `.ci/run` of commit d14463c in a fresh clone with an empty HOME on 2026-12-21, which ran `signoff run` on signoff/enkstage.toml over the five locked corners and on signoff/fine_core.toml. The later commits change documents and pending reasons only. The fine core is drawn (doc/fine_core_layout.png), and every transistor bench of that run simulated the netlist extracted from its layout, with the other blocks as schematics. Every residue and function figure loads the stage with the next stage described under Ports, its top plates at 0.575·vdd. Model rows come from the real-number stage model with its parameters from block runs at the same corner. A row that is not met stands in signoff/pending with its figure.
 
 | Row | Limit | Result | View | Status |
 |---|---|---|---|---|
 | function_tt, levels of 16 not converted at tt | 0 | 0 | extracted core | met |
 | function, every corner | 0 | 0 at every corner | extracted core | met |
+| function_fullscale, levels of 16 not converted with ±790 mV after sixteen other conversions, ss_cold | 0 | 2 (+790 mV at 1.77 mV, −790 mV at 1.83 mV) | extracted core | not met |
+| residue_fullscale, the same run, input-referred | ≤ 0.78 mV | 1.83 mV | extracted core | not met |
 | residue, input-referred | ≤ 0.78 mV | 0.40 mV tt, 0.25 mV ss_hot, 1.33 mV ss_cold, 1.07 mV ff_hot, 0.56 mV ff_cold | extracted core | not met |
 | gain_error, mean ± 3σ over 30 samples at tt | ±0.1 % | mean −0.033 %, σ 0.030 %, so −0.123 % at 3σ | extracted core | not met |
 | threshold, worst over corners and 10 samples each | ≤ 80 mV | 23.4 mV (ff_cold) | schematic | met |
@@ -45,9 +47,11 @@ Every figure below comes from one run: the whole `.ci/run` of commit 4549e15 in 
 
 The drawn core (signoff/fine_core.toml) ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, its ratio row met, and its planted layout fault caught. Its area is 70,153 µm². signoff/enkstage.toml ended SIGNOFF OPEN, with every failing row in signoff/pending, and all three of its planted faults caught (the fine opamp's CMFB sense on one output by pm_fine, one CS unit missing by sndr, the clamps released before the bias switches close by seq_bench). The wake-up benches simulate the coarse opamp as a schematic and the fine one inside the extracted core.
 
-The whole `.ci/run` took 4393 s on this machine's 8 cores, while other runs of the same size shared them, and 14,322 s of CPU (user and system time of `/usr/bin/time -v bash .ci/run`). On a machine with 2 cores that is at least 119 minutes, at the 120-minute limit that CI allows, so the CPU time is still an open item (see CPU time in the design review).
+The stage fails the function row at ss_cold near full scale. The stage bench converts every level at every corner, but in the stage_fullscale bench, which returns to ±790 mV in the 17th and 18th conversions from reset, both of those levels miss 1 LSB at ss_cold. There CS's top plates reset to vcmi_f, 0.1 V above the next stage's top-plate level, so CS samples vc about 0.2 ns after the next stage while the coarse output still moves about 8 mV/ns, and the fine path adds an error of about −0.24 % of the residue. Three attempts at a mend are recorded in the design failures and none was kept, because each one moved another figure by more than a tenth.
 
-The smallest phase gap measured by the stage bench was 0.40 ns at tt, 0.32 ns at ff_cold and 0.55 ns at ss_cold, and the largest 0.71 ns at ss_cold. The residue misses at ss_cold and ff_hot. At ss_cold the coarse output still moves by about 9 mV/ns when phi2ae falls, and CS and the next stage, whose sampling time constants differ there, hold values of vc about 2 mV apart (see the design failures). A stage offset of 3 to 7 mV input-referred appears in mismatch samples, which no row judges. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress`, `make limits` and `make mc`, run after the rehearsal on the same circuit, are in doc/records and in the datasheet. From reset, every conversion in range meets 0.78 mV from the first conversion on at ff_cold and from the second at ss_hot, but only from the 17th (of 18) at ss_cold and the 14th at ff_hot, where full-scale levels miss as they do in the stage bench. `make crossed` was run in an earlier session (doc/design_review.rst, Crossed corners), and `make corners` is the stage bench at the five corners of the rehearsal above.
+The whole `.ci/run` took 3336 s on this machine's 8 cores with no other work running, and 19,183 s of CPU (user and system time of `/usr/bin/time -v bash .ci/run`). On a machine with 2 cores that is at least 160 minutes, over the 120-minute limit that CI allows, so the CPU time is an open item (see CPU time in the design review). The stage_fullscale bench takes about 1,240 s of it.
+
+The smallest phase gap measured by the stage bench was 0.40 ns at tt, 0.32 ns at ff_cold and 0.55 ns at ss_cold, and the largest 0.71 ns at ss_cold. The residue misses at ss_cold and ff_hot. At ss_cold the cause is the vc skew above. At ff_hot the next stage holds about 0.5 % more of vc than CS, a difference that the skew does not explain (see the design failures). A stage offset of 3 to 7 mV input-referred appears in mismatch samples, which no row judges. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress`, `make limits` and `make mc`, run in the previous session on the same circuit, are in doc/records and in the datasheet. From reset, every conversion in range meets 0.78 mV from the first conversion on at ff_cold and from the second at ss_hot, but only from the 17th (of 18) at ss_cold and the 14th at ff_hot, where full-scale levels miss as they do in the stage bench. `make crossed` was run in an earlier session (doc/design_review.rst, Crossed corners), and `make corners` is the stage bench at the five corners of the run above.
 
 ## Ports
 

@@ -280,7 +280,7 @@ The stage bench did not confirm the mend. `signoff sim signoff/enkstage.toml sta
 
 The stage_fullscale bench converts twenty levels from reset and returns to ±790 mV in the 17th and 18th conversions. On commit 0625d3b, `signoff sim signoff/enkstage.toml stage_fullscale --corner ss_cold` read −1.77 and +1.83 mV there against 1 LSB (1.5625 mV), so two levels were not converted, where the stage bench's ±780 mV in its 3rd and 4th conversions read 1.33 mV. A copy of that deck that also saves vcp, vcn and CS's plates splits the error at +790 mV, output-referred: the next stage holds 1.6 mV less of vc than CS does 0.6 ns after phi2ae falls, and vf falls 1.9 mV short of 2·Vin − D·Vref less the vc that CS holds. The second part is about −0.24 % of the residue at every level, so the fine path carries a gain error of its own. vc overshoots to 912 mV, rings with a period of 12 to 15 ns and still moves 8 mV/ns at the phi2ae edge. The same copy shows why the position in the sequence matters: vcmi_f, which sets CS's top-plate level, starts the first conversion at 0.75 V and reaches its periodic value of 1.08 V only after about 400 ns, so the stage bench's early full-scale levels are sampled with CS's top plates nearer the next stage's level.
 
-A ramp through both sampling networks (a copy of benches/model_sampling.sp with four conversions, vc ramping at 30 mV/ns through zero at each phi2ae edge) gave the next stage's sampling instant less CS's as −39, −12, −204, +39 and −20 ps at tt, ss_hot, ss_cold, ff_hot and ff_cold. CS's top plates reset to vcmi_f and the next stage's to 0.575·vdd, which the bias cell's operating point puts 105 mV apart at ss_cold (1.088 against 0.983 V) and 158 mV apart the other way at ff_hot. With the next stage's top plates moved to vcmi_f in that copy, the skew at ss_cold fell to −76 ps, so the level difference causes most of it: at ss_cold the lvt top-plate switches conduct close to their threshold, and their lag follows the level steeply. Narrowing or widening CS's top-plate switches at vcmi_f cannot match over the corners (at 36 µm the skew was −100 ps at ss_cold and +162 ps at ss_hot).
+A ramp through both sampling networks (a copy of benches/model_sampling.sp with four conversions, vc ramping at 30 mV/ns through zero at each phi2ae edge) gave the next stage's sampling instant less CS's as −39, −12, −204, +39 and −20 ps at tt, ss_hot, ss_cold, ff_hot and ff_cold. CS's top plates reset to vcmi_f and the next stage's to 0.575·vdd, which the bias cell's operating point puts 105 mV apart at ss_cold (1.088 against 0.983 V) and 158 mV apart the other way at ff_hot. With the next stage's top plates moved to vcmi_f in that copy, the skew at ss_cold fell to −76 ps, so the level difference causes most of it: at ss_cold the lvt top-plate switches conduct close to their threshold, and their lag follows the level steeply. Narrowing or widening CS's top-plate switches at vcmi_f cannot match over the corners (at 36 µm the skew was −100 ps at ss_cold and +162 ps at ss_hot). A scratch copy of the gain bench (nominal sample, CS's plates saved, same commit) shows a second difference at ff_hot: at ±150 mV the next stage holds a magnitude of vc 1.66 and 1.30 mV larger than CS does, about 0.5 % of vc, of which the skew explains about 0.1 mV; its cause has not been found.
 
 Attempt 1, not kept. CS's top plates reset to vcmi_c, which the bias cell holds at 0.575·vdda like the next stage's top plates, through a new fine_core port, drawn and netlisted at 60 µm, where `signoff run signoff/fine_core.toml` still passed. In the ramp copy the skew became +36, +38, +95, +3 and +25 ps with the top-plate switches at 60 µm and −2, −16, +26, −19 and −1 ps at 72 µm. Scratch copies of the stage run folders of commit 0625d3b, with the extracted core's netlist edited the same way, read at 60, 66 and 72 µm: stage_fullscale at ss_cold 1.35, 1.45 and 1.55 mV with no level missed, stage at ff_hot 1.30, 1.27 and 1.21 mV against 1.07 mV, at ff_cold 0.54 mV (60 µm) and 0.58 mV (72 µm) against 0.56 mV, and at tt 0.40 mV (60 µm) against 0.40 mV. The ff_hot errors moved by an offset of about −0.2 mV input-referred at every width, so the ff_hot residue, a listed miss, grew by more than a tenth. At ff_hot vcmi_c sits 158 mV above vcmi_f, so CS's top plates lift the fine summing node's common mode by about 50 mV when they join it in phi2b, and the fine_headroom deck (schematic) lost 40 mV of the input pair's margin over Vdsat there (103 to 61 mV). In the gain bench at ff_hot the offset stayed with vcmi_f forced by an ideal source, so it does not come from charge pumped into vcmi_f.
 
