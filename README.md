@@ -17,7 +17,7 @@ enkstage is the 1.5-bit first stage of a 10-bit, 20 MS/s pipelined ADC in SKY130
 
 ## Results
 
-Every figure below comes from one run: the whole `.ci/run` of commit d14463c in a fresh clone with an empty HOME on 2026-12-21, which ran `signoff run` on signoff/enkstage.toml over the five locked corners and on signoff/fine_core.toml. The later commits change documents and pending reasons only. The fine core is drawn (doc/fine_core_layout.png), and every transistor bench of that run simulated the netlist extracted from its layout, with the other blocks as schematics. Every residue and function figure loads the stage with the next stage described under Ports, its top plates at 0.575·vdd. Model rows come from the real-number stage model with its parameters from block runs at the same corner. A row that is not met stands in signoff/pending with its figure.
+Every figure below comes from one run: the whole `.ci/run` of commit d14463c in a fresh clone with an empty HOME on 2026-12-21, which ran `signoff run` on signoff/enkstage.toml over the five locked corners and on signoff/fine_core.toml. The later commits change documents, pending reasons and the reason labels of the two full-scale rows, none of which changes what CI simulates or judges. The fine core is drawn (doc/fine_core_layout.png), and every transistor bench of that run simulated the netlist extracted from its layout, with the other blocks as schematics. Every residue and function figure loads the stage with the next stage described under Ports, its top plates at 0.575·vdd. Model rows come from the real-number stage model with its parameters from block runs at the same corner. A row that is not met stands in signoff/pending with its figure.
 
 | Row | Limit | Result | View | Status |
 |---|---|---|---|---|
