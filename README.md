@@ -47,7 +47,7 @@ Every figure below comes from one run: the whole `.ci/run` of commit d14463c in 
 
 The drawn core (signoff/fine_core.toml) ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, its ratio row met, and its planted layout fault caught. Its area is 70,153 µm². signoff/enkstage.toml ended SIGNOFF OPEN, with every failing row in signoff/pending, and all three of its planted faults caught (the fine opamp's CMFB sense on one output by pm_fine, one CS unit missing by sndr, the clamps released before the bias switches close by seq_bench). The wake-up benches simulate the coarse opamp as a schematic and the fine one inside the extracted core.
 
-The stage fails the function row at ss_cold near full scale. The stage bench converts every level at every corner, but in the stage_fullscale bench, which returns to ±790 mV in the 17th and 18th conversions from reset, both of those levels miss 1 LSB at ss_cold. There CS's top plates reset to vcmi_f, 0.1 V above the next stage's top-plate level, so CS samples vc about 0.2 ns after the next stage while the coarse output still moves about 8 mV/ns, and the fine path adds an error of about −0.24 % of the residue. Three attempts at a mend are recorded in the design failures and none was kept, because each one moved another figure by more than a tenth.
+The stage fails the function row at ss_cold near full scale. The stage bench converts every level at every corner, but in the stage_fullscale bench, which returns to ±790 mV in the 17th and 18th conversions from reset, both of those levels miss 1 LSB at ss_cold. There CS's top plates reset to vcmi_f, 0.1 V above the next stage's top-plate level, so CS samples vc about 0.2 ns after the next stage while the coarse output still moves about 8 mV/ns, and the fine path adds an error of about −0.24 % of the residue (see the design failures).
 
 The whole `.ci/run` took 3336 s on this machine's 8 cores with no other work running, and 19,183 s of CPU (user and system time of `/usr/bin/time -v bash .ci/run`). On a machine with 2 cores that is at least 160 minutes, over the 120-minute limit that CI allows, so the CPU time is an open item (see CPU time in the design review). The stage_fullscale bench takes about 1,240 s of it.
 
