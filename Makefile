@@ -167,10 +167,10 @@ headroom: build
 	signoff sim $(HEADROOM)/headroom.toml fine_headroom --corner $(shell echo $(CORNERS) | tr ' ' ,) --schematic \
 	  -j $(JOBS) --out $(HEADROOM)/runs
 
-# Block benches at corners outside the locked set
+# Stage and block benches at corners outside the locked set
 crossed: build
 	@mkdir -p $(BUILD)/crossed
-	@set -o pipefail; tclsh scripts/crossed.tcl | tee $(BUILD)/crossed/report.txt
+	@set -o pipefail; JOBS=$(JOBS) tclsh scripts/crossed.tcl | tee $(BUILD)/crossed/report.txt
 	@tclsh scripts/record.tcl crossed $(BUILD)/crossed/report.txt
 
 # Datasheet and its plots from a sign-off run and the records of the long runs

@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-set benches [expr {[llength $argv] ? $argv : {stability wakeup threshold gain noise fine_reset}}]
+set benches [expr {[llength $argv] ? $argv : {stage stability wakeup threshold gain noise fine_reset}}]
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 4}]
 set out_dir build/crossed
 file mkdir $out_dir/logs

@@ -143,7 +143,7 @@ switch $target {
         }
     }
     crossed {
-        set title "Block benches at the crossed corners"
+        set title "Stage and block benches at the crossed corners"
         set rows {}
         set missed {}
         foreach line $lines {
