@@ -330,73 +330,90 @@ The 10.3 mV that the first cut read at ss_cold came from the unboosted switches.
 Crossed corners
 ---------------
 
-The locked corners pair slow devices with high passives and fast devices with low ones. The block benches were also run once, outside CI, at nine corners that cross them, with ``make crossed`` (scripts/crossed.tcl, which writes a configuration on top of signoff/enkstage.toml and runs each bench at each corner on its nominal sample). The run was made on the merged circuits of this issue with the extracted fine core, before the benches took reltol = 3e-5 and KLU (see Simulator tolerance), which moves the gain by about 0.006 %. The supply is 1.71 V except at ff_high_rc and ff_high_rc_cold (1.89 V), and "low" and "high" name the resistor and capacitor corners.
+The locked corners pair slow devices with high passives and fast devices with low ones. ``make crossed`` runs the stage bench and the block benches once, outside CI, at nine corners that cross them (scripts/crossed.tcl writes a configuration on top of signoff/enkstage.toml and runs each bench at each corner on its nominal sample). The table comes from its run on commit 69bd778, whose circuits are those of the CI run of commit d14463c, with the extracted fine core. Its record is in doc/records. The supply is 1.71 V except at ff_high_rc and ff_high_rc_cold (1.89 V), and "low" and "high" name the resistor and capacitor corners. The run took 42 minutes with six runs at once, while other simulations shared the machine, and 12,634 s of CPU.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Process, temperature, passives
-     - gain_err_pct
+     - Residue error (mV) / levels missed
      - pm_coarse (deg)
      - Wake-up error, coarse / fine (mV)
      - Threshold error (mV)
+     - gain_err_pct
    * - sf_cold
      - sf, -40 C
-     - -0.465
+     - 1.46 / 0
      - 58.2
-     - 18.2 / 10.5
+     - 17.9 / 11.3
      - 10.9
+     - -0.462
    * - sf_hot
      - sf, 125 C
-     - -0.083
+     - 0.44 / 0
      - 63.5
-     - 11.7 / 35.5
+     - 10.7 / 35.6
      - 7.8
+     - -0.070
    * - fs_cold
      - fs, -40 C
-     - +0.524
+     - 0.77 / 0
      - 53.6
-     - 8.7 / 51.7
+     - 10.3 / 55.6
      - 10.9
+     - +0.457
    * - fs_hot
      - fs, 125 C
-     - +0.128
+     - 0.64 / 0
      - 61.4
-     - 32.2 / 30.1
+     - 32.5 / 30.9
      - 10.9
+     - +0.144
    * - ff_lowv
      - ff, 125 C
-     - +0.158
+     - 0.56 / 0
      - 60.1
-     - 9.9 / 32.4
+     - 8.9 / 32.5
      - 7.8
+     - +0.163
    * - ss_low_rc
      - ss, -40 C, low
-     - -0.498
+     - 1.81 / 1
      - 61.4
-     - 16.3 / 17.9
+     - 16.4 / 20.5
      - 14.1
+     - -0.487
    * - ss_low_rc_hot
      - ss, 125 C, low
-     - -0.087
+     - 0.47 / 0
      - 67.2
-     - 18.9 / 37.4
+     - 19.5 / 38.1
      - 14.1
+     - -0.066
    * - ff_high_rc
      - ff, 125 C, high
-     - +0.438
+     - 1.66 / 1
      - 59.8
-     - 12.0 / 30.7
+     - 10.6 / 30.8
      - 4.7
+     - +0.431
    * - ff_high_rc_cold
      - ff, -40 C, high
-     - +0.138
+     - 0.46 / 0
      - 51.8
-     - 44.0 / 21.3
-     - 4.7
+     - 44.0 / 23.0
+     - 7.8
+     - +0.132
 
-What failed there: pm_coarse falls under 55 deg at fs_cold and ff_high_rc_cold, the wake-up errors of both opamps exceed 10 mV at most of these corners (slow devices with low passives among them, which is a slow corner the specification's wake-up row covers), and the gain error reaches ±0.5 %, as it does at the locked slow-cold and fast corners, so the residue would miss there too. The fine summing node's residual stays under 0.01 mV, the fine loop keeps 92 to 96 deg, and the threshold error stays under 15 mV. The noise estimate (stretch) exceeds 0.35 mV at the hot crossed corners for the reason given under Noise estimate. None of these is mended yet; they are listed with the open rows.
+What failed there:
+
+- The stage converts every level at seven of the nine corners. At ss_low_rc and ff_high_rc it misses one level, and the residue error is 1.81 and 1.66 mV. sf_cold reads 1.46 mV with every level converted. These corners lie beside the locked corners' misses (1.33 mV at ss_cold, 1.07 mV at ff_hot) with the passives crossed. No cause of their own was looked for.
+- pm_coarse falls to 53.6 deg at fs_cold and 51.8 deg at ff_high_rc_cold. The loop's phase dips to about −137 deg near 60 MHz, between the A2 path's pole and its zero, and recovers through the crossover, so a lower crossover loses margin. Three changes to the coarse opamp raised it over 55 deg and were not kept, because each cost a locked row elsewhere (see the design failures).
+- The wake-up errors of both opamps exceed 10 mV at every crossed corner except the coarse one at ff_lowv, as they do at the locked slow corners.
+- The gain bench reads −0.49 to +0.46 %, against −0.61 % at ss_cold and +0.31 % at ff_hot in the same bench at the locked corners (nominal sample, commit 69bd778). The gain row applies at typical only.
+
+The fine loop keeps 92 to 96 deg, the common-mode loops at least 51 deg, the fine summing node's residual stays under 0.012 mV, and the threshold error under 15 mV. The noise estimate (stretch) exceeds 0.35 mV at the hot crossed corners for the reason given under Noise estimate. The misses are listed in signoff/pending under the name crossed_corners, which no configuration has, so signoff leaves those rows to the project and CI prints them.
 
 CPU time
 --------
