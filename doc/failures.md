@@ -298,6 +298,6 @@ Attempt 1, not kept. 25 fF across x (two 12.5 fF cap_mim_m3_1 units, anti-parall
 
 Attempt 2, not kept. 15 fF across x. The scratch deck read pm_coarse 55.7 deg at ff_high_rc_cold and more elsewhere, with the crossover 7 % lower. The stage bench read 0.53 mV at tt and 1.49 mV at ss_cold, no level missed.
 
-Attempt 3, not kept. A3 at 78 µm (39 units of MREF) and A1's fixed tail share at 240 µA (MT1 at 48 µm), so that A1 and A3 carry 30 % more current and the crossover rises above the A2 path's zero instead. The stability bench read pm_coarse 57.5 deg or more and pm_cmfb_coarse 50.0 deg or more at all fourteen corners. The stage bench read 0.43 mV at tt, 1.28 mV at ss_cold, 1.07 mV at ff_hot, 0.31 mV at ss_hot and 0.57 mV at ff_cold, every level converted, at 1.33 mW at tt. But the wake-up bench's output common mode ended 140 mV under vcm at ff_cold (wakeup_coarse 123.8 mV there, 30.3 mV at ss_cold), because the larger fixed share leaves the output CMFB too little of the tail to take back at the fast cold corner. Scaling MT2 instead of MT1 (A3 at 72 µm, MT2 at 132 µm) took pm_cmfb_coarse to 43.0 deg at ff_cold in the scratch deck, since cmc then drives a larger gate.
+Attempt 3, not kept. A3 at 78 µm (39 units of MREF) and A1's fixed tail share at 240 µA (MT1 at 48 µm), so that A1 and A3 carry 30 % more current and the crossover rises above the A2 path's zero instead. The stability bench read pm_coarse 57.5 deg or more and pm_cmfb_coarse 50.0 deg or more at all fourteen corners. The stage bench read 0.43 mV at tt, 1.28 mV at ss_cold, 1.07 mV at ff_hot, 0.31 mV at ss_hot and 0.57 mV at ff_cold, every level converted, at 1.33 mW at tt, and stage_fullscale at ss_cold read 1.73 mV with the same two levels missed (1.83 mV before). But the wake-up bench's output common mode ended 140 mV under vcm at ff_cold (wakeup_coarse 123.8 mV there, 30.3 mV at ss_cold), because the larger fixed share leaves the output CMFB too little of the tail to take back at the fast cold corner. Scaling MT2 instead of MT1 (A3 at 72 µm, MT2 at 132 µm) took pm_cmfb_coarse to 43.0 deg at ff_cold in the scratch deck, since cmc then drives a larger gate.
 
 The crossed-corner pm_coarse misses stay listed. A mend has to raise the crossover over the A2 path's zero without moving the tail current out of the output CMFB's range, which needs that loop's cmc pole moved first, as under the coarse output common-mode loop above.
