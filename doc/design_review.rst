@@ -501,7 +501,7 @@ The whole CI rehearsal of commit 4549e15
 The whole CI run of commit d14463c
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``/usr/bin/time -v bash .ci/run`` in a fresh clone with an empty HOME, with no other work on this machine's 8 cores, took 3336 s of wall time and 19,046 s of user and 137 s of system time, 320 CPU-minutes, with the stage_fullscale bench added at ss_cold. On 2 cores that is at least 160 minutes, over the 120-minute limit. The file times of the run folders give each run's wall time, which here is close to its CPU time: the model bench 1241 to 1363 s a corner, stage_fullscale 1236 s, the stage bench 869 to 1096 s, stage30 945 s, sndr 516 and 624 s, and about 160 s a gain sample. The stage at tt took 978 s, near the 925 s it took alone after the rehearsal of commit 4549e15, so the 239 CPU-minutes that the same command measured for that rehearsal look low, and the CPU time of CI is further from its limit than recorded there. Cutting it is still open.
+``/usr/bin/time -v bash .ci/run`` in a fresh clone with an empty HOME, with no other work on this machine's 8 cores, took 3336 s of wall time and 19,046 s of user and 137 s of system time, 320 CPU-minutes, with the stage_fullscale bench added at ss_cold. On 2 cores that is at least 160 minutes, over the 120-minute limit. The file times of the run folders give each run's wall time, which here is close to its CPU time: the model bench 1241 to 1363 s a corner, stage_fullscale 1236 s, the stage bench 869 to 1096 s, stage30 945 s, sndr 516 and 624 s, and about 160 s a gain sample. The stage at tt took 978 s, near the 925 s it took alone after the rehearsal of commit 4549e15, so the 239 CPU-minutes that the same command measured for that rehearsal look low, and the CPU time of CI is further from its limit than recorded there. Cutting it is still open. The same command on commit f1deb28, whose benches are the same, took 3269 s of wall time and 18,899 s of user and 136 s of system time (317 CPU-minutes).
 
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~

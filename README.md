@@ -17,7 +17,7 @@ enkstage is the 1.5-bit first stage of a 10-bit, 20 MS/s pipelined ADC in SKY130
 
 ## Results
 
-Every figure below comes from one run: the whole `.ci/run` of commit d14463c in a fresh clone with an empty HOME on 2026-12-21, which ran `signoff run` on signoff/enkstage.toml over the five locked corners and on signoff/fine_core.toml. The later commits change documents, pending reasons and the reason labels of the two full-scale rows, none of which changes what CI simulates or judges. The fine core is drawn (doc/fine_core_layout.png), and every transistor bench of that run simulated the netlist extracted from its layout, with the other blocks as schematics. Every residue and function figure loads the stage with the next stage described under Ports, its top plates at 0.575·vdd. Model rows come from the real-number stage model with its parameters from block runs at the same corner. A row that is not met stands in signoff/pending with its figure.
+Every figure below comes from one run: the whole `.ci/run` of commit d14463c in a fresh clone with an empty HOME on 2026-12-21, which ran `signoff run` on signoff/enkstage.toml over the five locked corners and on signoff/fine_core.toml. The later commits change documents, pending reasons, the reason labels of the two full-scale rows and the `make crossed` target, none of which changes what CI simulates or judges. The whole `.ci/run` of commit f1deb28, run the same way, gave the same figures, and the datasheet comes from that run. The fine core is drawn (doc/fine_core_layout.png), and every transistor bench of that run simulated the netlist extracted from its layout, with the other blocks as schematics. Every residue and function figure loads the stage with the next stage described under Ports, its top plates at 0.575·vdd. Model rows come from the real-number stage model with its parameters from block runs at the same corner. A row that is not met stands in signoff/pending with its figure.
 
 | Row | Limit | Result | View | Status |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The drawn core (signoff/fine_core.toml) ended SIGNOFF PASS in the same run: zero
 
 The stage fails the function row at ss_cold near full scale. The stage bench converts every level at every corner, but in the stage_fullscale bench, which returns to ±790 mV in the 17th and 18th conversions from reset, both of those levels miss 1 LSB at ss_cold. There CS's top plates reset to vcmi_f, 0.1 V above the next stage's top-plate level, so CS samples vc about 0.2 ns after the next stage while the coarse output still moves about 8 mV/ns, and the fine path adds an error of about −0.24 % of the residue (see the design failures).
 
-The whole `.ci/run` took 3336 s on this machine's 8 cores with no other work running, and 19,183 s of CPU (user and system time of `/usr/bin/time -v bash .ci/run`). On a machine with 2 cores that is at least 160 minutes, over the 120-minute limit that CI allows, so the CPU time is an open item (see CPU time in the design review). The stage_fullscale bench takes about 1,240 s of it.
+The whole `.ci/run` took 3336 s on this machine's 8 cores with no other work running, and 19,183 s of CPU (user and system time of `/usr/bin/time -v bash .ci/run`). The run of commit f1deb28 took 3269 s and 19,035 s of CPU. On a machine with 2 cores that is at least 159 minutes, over the 120-minute limit that CI allows, so the CPU time is an open item (see CPU time in the design review). The stage_fullscale bench takes about 1,240 s of it.
 
 The smallest phase gap measured by the stage bench was 0.40 ns at tt, 0.32 ns at ff_cold and 0.55 ns at ss_cold, and the largest 0.71 ns at ss_cold. The residue misses at ss_cold and ff_hot. At ss_cold the cause is the vc skew above. At ff_hot the next stage holds about 0.5 % more of vc than CS, a difference that the skew does not explain (see the design failures). A stage offset of 3 to 7 mV input-referred appears in mismatch samples, which no row judges. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress`, `make limits` and `make mc`, run in the previous session on the same circuit, are in doc/records and in the datasheet. From reset, every conversion in range meets 0.78 mV from the first conversion on at ff_cold and from the second at ss_hot, but only from the 17th (of 18) at ss_cold and the 14th at ff_hot, where full-scale levels miss as they do in the stage bench. `make corners` is the stage bench at the five corners of the run above. `make crossed` ran the stage and block benches at nine corners outside the locked set on commit 69bd778, with the same circuits (doc/records and Crossed corners in the design review). The stage missed one level at ss_low_rc and at ff_high_rc, the residue error reached 1.81 mV, and pm_coarse fell to 53.6° at fs_cold and 51.8° at ff_high_rc_cold. These misses are listed in signoff/pending under crossed_corners.
 
