@@ -51,7 +51,7 @@ The stage fails the function row at ss_cold near full scale. The stage bench con
 
 The whole `.ci/run` took 3336 s on this machine's 8 cores with no other work running, and 19,183 s of CPU (user and system time of `/usr/bin/time -v bash .ci/run`). The run of commit f1deb28 took 3269 s and 19,035 s of CPU. On a machine with 2 cores that is at least 159 minutes, over the 120-minute limit that CI allows, so the CPU time is an open item (see CPU time in the design review). The stage_fullscale bench takes about 1,240 s of it.
 
-The smallest phase gap measured by the stage bench was 0.40 ns at tt, 0.32 ns at ff_cold and 0.55 ns at ss_cold, and the largest 0.71 ns at ss_cold. The residue misses at ss_cold and ff_hot. At ss_cold the cause is the vc skew above. At ff_hot the next stage holds about 0.5 % more of vc than CS, a difference that the skew does not explain (see the design failures). A stage offset of 3 to 7 mV input-referred appears in mismatch samples, which no row judges. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress`, `make limits` and `make mc`, run in the previous session on the same circuit, are in doc/records and in the datasheet. From reset, every conversion in range meets 0.78 mV from the first conversion on at ff_cold and from the second at ss_hot, but only from the 17th (of 18) at ss_cold and the 14th at ff_hot, where full-scale levels miss as they do in the stage bench. `make corners` is the stage bench at the five corners of the run above. `make crossed` ran the stage and block benches at nine corners outside the locked set on commit 69bd778, with the same circuits (doc/records and Crossed corners in the design review). The stage missed one level at ss_low_rc and at ff_high_rc, the residue error reached 1.81 mV, and pm_coarse fell to 53.6° at fs_cold and 51.8° at ff_high_rc_cold. These misses are listed in signoff/pending under crossed_corners.
+The smallest phase gap measured by the stage bench was 0.40 ns at tt, 0.32 ns at ff_cold and 0.55 ns at ss_cold, and the largest 0.71 ns at ss_cold. The residue misses at ss_cold and ff_hot. At ss_cold the cause is the vc skew above. At ff_hot the next stage holds about 0.5 % more of vc than CS, a difference that the skew does not explain (see the design failures). A stage offset of 3 to 7 mV input-referred appears in mismatch samples, which no row judges. The noise estimate at the hot corners is set by leakage in the bench's reset path below 10 kHz (see the design review), not by the circuit. The records of `make stress`, `make limits` and `make mc`, run in the previous session on the same circuit, are in doc/records and in the datasheet. From reset, every conversion in range meets 0.78 mV from the first conversion on at ff_cold and from the second at ss_hot, but only from the 17th (of 18) at ss_cold and the 14th at ff_hot, where full-scale levels miss as they do in the stage bench. `make corners` is the stage bench at the five corners of the run above. `make crossed` ran the stage and block benches at nine corners outside the locked set on commit 69bd778, with the same circuits and the extracted fine core (doc/records and Crossed corners in the design review). The stage missed one level at ss_low_rc and at ff_high_rc, the residue error reached 1.81 mV, and pm_coarse fell to 53.6° at fs_cold and 51.8° at ff_high_rc_cold. These misses are listed in signoff/pending under crossed_corners.
 
 ## Ports
 
