@@ -418,7 +418,7 @@ set elsewhere {
     limits ""
     mc ""
     stress "An earlier run, made before the records existed, is described in Design failures under Boot switch: device voltages over 1.89 V at the fast corners."
-    crossed "An earlier run, made before the records existed, is described in Design review under Crossed corners."
+    crossed ""
 }
 foreach {target title} {
     limits "Stage from reset at the extreme corners (make limits)"

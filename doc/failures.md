@@ -292,12 +292,16 @@ The stage therefore still misses the function_fullscale row at ss_cold. Matching
 
 ## Coarse phase margin at the fast cold crossed corners
 
-`make crossed` on commit 69bd778 read pm_coarse 53.6 deg at fs_cold and 51.8 deg at ff_high_rc_cold, where the locked corners give 55.8 deg or more. The coarse loop's phase falls to about −137 deg near 60 MHz, between the pole and the zero that the A2 path (A2, x, A3) adds beside A1, and recovers to −126 and −128 deg at the crossover (123 and 119 MHz). High capacitors lower the crossover into that dip: ff_cold, with low ones, crosses at 134 MHz. Each attempt below was judged first by a scratch copy of the stability deck's coarse loop at nine corners and then by `signoff sim` on a worktree, against the figures of the CI run of commit d14463c.
+`make crossed` on commit 69bd778 read pm_coarse 53.6 deg at fs_cold and 51.8 deg at ff_high_rc_cold, where the locked corners give 55.8 deg or more. The coarse loop's phase falls to about −137 deg near 60 MHz, between the pole and the zero that the A2 path (A2, x, A3) adds beside A1, and recovers to −126 and −128 deg at the crossover (123 and 119 MHz). High capacitors lower the crossover into that dip: ff_cold, with low ones, crosses at 134 MHz. Each attempt below was judged first by a scratch copy of the stability deck's coarse loop at five to nine corners and then by `signoff sim` on a worktree, against the figures of the CI run of commit d14463c.
 
-Attempt 1, not kept. 25 fF across x (two 12.5 fF cap_mim_m3_1 units, anti-parallel), which lowers the A2 path's zero. Across x rather than 50 fF from each x node to vss, because the grounded version (pm_coarse 57.7 deg or more in the scratch deck) raised wakeup_coarse at ss_cold from 6.5 to 22.2 mV. The stability bench then read pm_coarse 59.2 deg or more at all fourteen corners, with both common-mode loops unchanged, and wakeup_coarse read 21.3 mV at ss_hot and 1.0 mV at ss_cold. The stage bench read 0.64 mV at tt (0.40 mV before), 1.63 mV at ss_cold with one level missed (1.33 mV and none before), 0.96 mV at ff_hot, 0.25 mV at ss_hot and 0.58 mV at ff_cold. The crossover fell by about 10 % (119 to 107 MHz at tt), so vc is further from its final value at the phi2ae edge.
+Attempt 1, not kept. 25 fF across x (two 12.5 fF cap_mim_m3_1 units, anti-parallel), which lowers the A2 path's zero. Across x rather than 50 fF from each x node to vss, because the grounded version (pm_coarse 57.7 deg or more in the scratch deck) raised wakeup_coarse at ss_cold from 6.5 to 22.2 mV. The stability bench then read pm_coarse 59.2 deg or more at all fourteen corners, with the common-mode rows' worst figures unchanged, and wakeup_coarse read 21.3 mV at ss_hot and 1.0 mV at ss_cold. The stage bench read 0.64 mV at tt (0.40 mV before), 1.63 mV at ss_cold with one level missed (1.33 mV and none before), 0.96 mV at ff_hot, 0.25 mV at ss_hot and 0.58 mV at ff_cold. The crossover fell by about 10 % (119 to 107 MHz at tt), so vc is further from its final value at the phi2ae edge.
 
-Attempt 2, not kept. 15 fF across x. The scratch deck read pm_coarse 55.7 deg at ff_high_rc_cold and more elsewhere, with the crossover 7 % lower. The stage bench read 0.53 mV at tt and 1.49 mV at ss_cold, no level missed.
+Attempt 2, not kept. 15 fF across x. The scratch deck read pm_coarse 55.7 deg at ff_high_rc_cold and more at tt, ss_cold, ff_cold and fs_cold, the only other corners it ran, with the crossover 7 % lower. The stage bench, run at tt and ss_cold only, read 0.53 mV at tt and 1.49 mV at ss_cold, no level missed.
 
-Attempt 3, not kept. A3 at 78 µm (39 units of MREF) and A1's fixed tail share at 240 µA (MT1 at 48 µm), so that A1 and A3 carry 30 % more current and the crossover rises above the A2 path's zero instead. The stability bench read pm_coarse 57.5 deg or more and pm_cmfb_coarse 50.0 deg or more at all fourteen corners. The stage bench read 0.43 mV at tt, 1.28 mV at ss_cold, 1.07 mV at ff_hot, 0.31 mV at ss_hot and 0.57 mV at ff_cold, every level converted, at 1.33 mW at tt, and stage_fullscale at ss_cold read 1.73 mV with the same two levels missed (1.83 mV before). But the wake-up bench's output common mode ended 140 mV under vcm at ff_cold (wakeup_coarse 123.8 mV there, 30.3 mV at ss_cold), because the larger fixed share leaves the output CMFB too little of the tail to take back at the fast cold corner. Scaling MT2 instead of MT1 (A3 at 72 µm, MT2 at 132 µm) took pm_cmfb_coarse to 43.0 deg at ff_cold in the scratch deck, since cmc then drives a larger gate.
+Attempt 3, not kept. A3 at 78 µm (39 units of MREF) and A1's fixed tail share at 240 µA (MT1 at 48 µm), so that A1 and A3 carry 30 % more current and the crossover rises above the A2 path's zero instead. The stability bench read pm_coarse 57.5 deg or more and pm_cmfb_coarse 50.0 deg or more at all fourteen corners. The stage bench read 0.43 mV at tt, 1.28 mV at ss_cold, 1.07 mV at ff_hot, 0.31 mV at ss_hot and 0.57 mV at ff_cold, every level converted, at 1.33 mW at tt, and stage_fullscale at ss_cold read 1.73 mV with the same two levels missed (1.83 mV before). But the wake-up bench's output common mode ended 140 mV under vcm at ff_cold (wakeup_coarse 123.8 mV there, 30.3 mV at ss_cold), which suggests that the larger fixed share leaves the output CMFB too little of the tail to take back at the fast cold corner. That was not examined further. Scaling MT2 instead of MT1 (A3 at 72 µm, MT2 at 132 µm) took pm_cmfb_coarse to 43.0 deg at ff_cold in the scratch deck, since cmc then drives a larger gate.
 
 The crossed-corner pm_coarse misses stay listed. A mend has to raise the crossover over the A2 path's zero without moving the tail current out of the output CMFB's range, which needs that loop's cmc pole moved first, as under the coarse output common-mode loop above.
+
+## Stage misses at the crossed corners ss_low_rc and ff_high_rc
+
+`make crossed` on commit 69bd778 ran the stage bench at nine corners outside the locked set. It missed one level of 16 at ss_low_rc (ss, 1.71 V, −40 C, low passives) and at ff_high_rc (ff, 1.89 V, 125 C, high passives), where the residue error was 1.81 and 1.66 mV, and read 1.46 mV at sf_cold with every level converted. These corners lie beside the locked ss_cold and ff_hot, whose residue misses are described above, but no run has yet split the crossed-corner errors into their parts, so their cause is not known. There is no fix yet, and the misses are listed in signoff/pending under crossed_corners.
